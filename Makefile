@@ -1,0 +1,94 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+JOBS ?= $(shell nproc)
+
+SOURCE_ROW := kr272
+TARGET_ROW := kr408
+CELLS := inv_1
+ROW_CELLS := tap_1 fill_1 fill_2
+
+TOOL := build/tool/kinrow
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+STEP := scripts/step.sh
+
+TARGET_SPICE := $(CELLS:%=build/views/$(TARGET_ROW)/spice/$(TARGET_ROW)__%.spice)
+TARGET_GDS := $(CELLS:%=build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds) \
+              $(ROW_CELLS:%=build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds)
+TARGET_LEF := $(CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef) \
+              $(ROW_CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef)
+SOURCE_LEF := $(CELLS:%=build/$(SOURCE_ROW)/lef/$(SOURCE_ROW)__%.lef)
+
+.PHONY: all tool library views test unit xor signoff bench clean
+.DELETE_ON_ERROR:
+
+all: library
+
+# TOOL
+tool:
+	cmake -S . -B build/tool -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build build/tool -j $(JOBS)
+
+$(TOOL): tool
+
+# TARGET LIBRARY
+library: tool $(TARGET_SPICE) $(TARGET_GDS) $(TARGET_LEF) $(SOURCE_LEF)
+
+build/views/$(TARGET_ROW)/spice/$(TARGET_ROW)__%.spice: cells/$(SOURCE_ROW)/$(SOURCE_ROW)__%.spice templates/$(SOURCE_ROW).toml templates/$(TARGET_ROW).toml $(TOOL)
+	@mkdir -p $(@D)
+	$(TOOL) size --source $< --cell $(TARGET_ROW)__$* --from templates/$(SOURCE_ROW).toml --to templates/$(TARGET_ROW).toml \
+	  $(if $(wildcard cells/$(SOURCE_ROW)/$(SOURCE_ROW)__$*.sizing),--sizing cells/$(SOURCE_ROW)/$(SOURCE_ROW)__$*.sizing) -o $@
+
+build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds: cells/$(SOURCE_ROW)/$(SOURCE_ROW)__%.mag build/views/$(TARGET_ROW)/spice/$(TARGET_ROW)__%.spice $(TOOL)
+	@mkdir -p $(@D) build/$(TARGET_ROW)/mag
+	$(TOOL) retarget --source $< --cell $(TARGET_ROW)__$* --from templates/$(SOURCE_ROW).toml --to templates/$(TARGET_ROW).toml \
+	  --schematic build/views/$(TARGET_ROW)/spice/$(TARGET_ROW)__$*.spice -o build/$(TARGET_ROW)/out
+	cp build/$(TARGET_ROW)/out/$(TARGET_ROW)__$*.mag build/$(TARGET_ROW)/mag/
+	cp build/$(TARGET_ROW)/out/$(TARGET_ROW)__$*.gds $@
+
+$(ROW_CELLS:%=build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds) &: templates/$(TARGET_ROW).toml $(TOOL)
+	@mkdir -p $(@D) build/$(TARGET_ROW)/mag
+	$(TOOL) cells --to templates/$(TARGET_ROW).toml -o build/$(TARGET_ROW)/out
+	for cell in $(ROW_CELLS); do \
+	  cp build/$(TARGET_ROW)/out/$(TARGET_ROW)__$$cell.mag build/$(TARGET_ROW)/mag/ && \
+	  cp build/$(TARGET_ROW)/out/$(TARGET_ROW)__$$cell.gds build/$(TARGET_ROW)/gds/ ; done
+
+build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef: build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds scripts/lef.tcl
+	@mkdir -p $(@D)
+	scripts/lef.sh build/$(TARGET_ROW)/mag $(TARGET_ROW)__$* $(@D)
+
+build/$(SOURCE_ROW)/lef/$(SOURCE_ROW)__%.lef: cells/$(SOURCE_ROW)/$(SOURCE_ROW)__%.mag scripts/lef.tcl
+	@mkdir -p $(@D)
+	scripts/lef.sh cells/$(SOURCE_ROW) $(SOURCE_ROW)__$* $(@D)
+
+# Copies the rebuilt views over the committed ones; signoff's rebuilt check holds them equal.
+views: library
+	cp build/views/$(TARGET_ROW)/spice/*.spice views/$(TARGET_ROW)/spice/
+	cp build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__*.lef views/$(TARGET_ROW)/lef/
+
+# TESTS
+unit: tool
+	cd build/tool && ctest --output-on-failure -j $(JOBS)
+
+xor: library
+	tests/xor/xor_check.sh build/$(TARGET_ROW)/out $(CELLS:%=$(TARGET_ROW)__%) $(ROW_CELLS:%=$(TARGET_ROW)__%)
+
+signoff: library
+	signoff run signoff/$(SOURCE_ROW).toml --only drc,abutment,lvs,pex,original
+	signoff run signoff/$(TARGET_ROW).toml
+
+test:
+	$(STEP) build $(MAKE) --no-print-directory tool
+	$(STEP) unit $(MAKE) --no-print-directory unit
+	rm -rf build/$(TARGET_ROW) build/$(SOURCE_ROW) build/views
+	$(STEP) library $(MAKE) --no-print-directory library
+	$(STEP) xor $(MAKE) --no-print-directory xor
+	$(STEP) signoff-$(SOURCE_ROW) signoff run signoff/$(SOURCE_ROW).toml --only drc,abutment,lvs,pex,original
+	$(STEP) signoff-$(TARGET_ROW) signoff run signoff/$(TARGET_ROW).toml
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+bench: library
+	scripts/bench.sh $(TOOL) $(SOURCE_ROW) $(TARGET_ROW) $(CELLS)
+
+clean:
+	rm -rf build

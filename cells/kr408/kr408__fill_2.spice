@@ -1,0 +1,2 @@
+.subckt kr408__fill_2 VGND VNB VPB VPWR
+.ends

@@ -1,0 +1,3 @@
+.subckt kr272__inv_1 A Y VGND VPWR
+X0 Y A VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends

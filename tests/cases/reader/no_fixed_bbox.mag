@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+<< locali >>
+rect 0 0 34 34
+<< metal1 >>
+rect 0 0 34 34
+<< properties >>
+<< end >>

@@ -1,0 +1,10 @@
+magic
+tech sky130A
+magscale 1 2
+<< locali >>
+rect 0 0 34 34
+<< metal2 >>
+rect 0 0 34 34
+<< properties >>
+string FIXED_BBOX 0 0 100 100
+<< end >>

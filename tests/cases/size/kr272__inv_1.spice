@@ -1,0 +1,5 @@
+* kr272__inv_1 source schematic for the kinrow size tests
+.subckt kr272__inv_1 A VGND VNB VPB VPWR Y
+XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XM2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends

@@ -1,0 +1,270 @@
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+
+#include "compact/compactor.hpp"
+#include "compact/connectivity.hpp"
+#include "compact/constraint_graph.hpp"
+#include "geometry/errors.hpp"
+#include "io/mag.hpp"
+#include "io/spice.hpp"
+#include "rules/rules.hpp"
+#include "template/template.hpp"
+
+namespace kinrow {
+namespace {
+
+const std::string kRoot = KINROW_SOURCE_DIR;
+
+struct Rows {
+  Template from = loadTemplate(kRoot + "/templates/kr272.toml");
+  Template to = loadTemplate(kRoot + "/templates/kr408.toml");
+};
+
+Subckt inverterTarget(Coord nmosWidth, Coord pmosWidth) {
+  Subckt target;
+  target.name = "kr408__inv_1";
+  target.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+  SpiceDevice nmos{"XM1", "Y", "A", "VGND", "VNB", "nfet_01v8_lvt", nmosWidth, 150, 1, 0};
+  SpiceDevice pmos{"XM2", "Y", "A", "VPWR", "VPB", "pfet_01v8", pmosWidth, 150, 1, 0};
+  target.devices = {nmos, pmos};
+  return target;
+}
+
+RetargetResult retargetInverter(Coord nmosWidth = 1160, Coord pmosWidth = 1410) {
+  Rows rows;
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__inv_1.mag");
+  return retargetCell(source, rows.from, rows.to, inverterTarget(nmosWidth, pmosWidth), sky130Rules());
+}
+
+// CONSTRAINT GRAPH
+TEST(ConstraintGraph, EarliestTakesTheGreatestLowerBoundInEitherOrder) {
+  for (bool reversed : {false, true}) {
+    ConstraintGraph graph;
+    int node = graph.addNode("edge");
+    if (reversed) {
+      graph.atLeast(0, node, 700, "second");
+      graph.atLeast(0, node, 300, "first");
+    } else {
+      graph.atLeast(0, node, 300, "first");
+      graph.atLeast(0, node, 700, "second");
+    }
+    EXPECT_EQ(graph.earliest()[node], 700);
+  }
+}
+
+TEST(ConstraintGraph, LatestTakesTheLeastUpperBoundInEitherOrder) {
+  for (bool reversed : {false, true}) {
+    ConstraintGraph graph;
+    int node = graph.addNode("edge");
+    int far = graph.addNode("far");
+    graph.fix(far, 2000, "width");
+    if (reversed) {
+      graph.atLeast(node, far, 900, "wide");
+      graph.atLeast(node, far, 400, "narrow");
+    } else {
+      graph.atLeast(node, far, 400, "narrow");
+      graph.atLeast(node, far, 900, "wide");
+    }
+    EXPECT_EQ(graph.latest()[node], 1100);
+  }
+}
+
+TEST(ConstraintGraph, PositiveCycleExitsTwoAndNamesItsRules) {
+  ConstraintGraph graph;
+  int left = graph.addNode("li1 left");
+  int right = graph.addNode("li1 right");
+  graph.atLeast(left, right, 170, "li.1");
+  graph.atLeast(right, left, -165, "pin size");
+  try {
+    graph.earliest();
+    FAIL() << "an infeasible system was solved";
+  } catch (const Error &error) {
+    EXPECT_EQ(error.exitCode(), kExitInfeasible);
+    std::string text = error.what();
+    EXPECT_NE(text.find("li.1"), std::string::npos) << text;
+    EXPECT_NE(text.find("pin size"), std::string::npos) << text;
+  }
+}
+
+TEST(ConstraintGraph, AnExactFitIsFeasible) {
+  ConstraintGraph graph;
+  int left = graph.addNode("left");
+  int right = graph.addNode("right");
+  graph.atLeast(left, right, 170, "li.1");
+  graph.atLeast(right, left, -170, "pin size");
+  EXPECT_NO_THROW(graph.earliest());
+}
+
+// TRACKS
+TEST(Tracks, LeastTrackAtOrAfterTheEarliestEdge) {
+  EXPECT_EQ(chooseTrack(145, 5000, 230, 460, "A"), 230);   // centre exactly on the first track
+  EXPECT_EQ(chooseTrack(150, 5000, 230, 460, "A"), 690);   // 5 nm late moves to the next track
+  EXPECT_EQ(chooseTrack(-400, 5000, 230, 460, "A"), 230);
+}
+
+TEST(Tracks, TwoPinsInEitherOrderTakeTheirOwnTracks) {
+  Coord first = chooseTrack(300, 5000, 230, 460, "first");
+  Coord second = chooseTrack(800, 5000, 230, 460, "second");
+  EXPECT_EQ(first, 690);
+  EXPECT_EQ(second, 1150);
+  EXPECT_EQ(chooseTrack(800, 5000, 230, 460, "second"), second);
+  EXPECT_EQ(chooseTrack(300, 5000, 230, 460, "first"), first);
+}
+
+TEST(Tracks, NoTrackInTheWindowExitsTwo) {
+  try {
+    chooseTrack(150, 600, 230, 460, "A");  // next centre 0.69 needs a left edge of 0.605
+    FAIL();
+  } catch (const Error &error) {
+    EXPECT_EQ(error.exitCode(), kExitInfeasible);
+  }
+  EXPECT_EQ(chooseTrack(150, 605, 230, 460, "A"), 690);
+}
+
+// NETS
+TEST(Nets, AMergeIsReported) {
+  Cell before;
+  Rect first;
+  first.layer = Layer::Li;
+  first.box = {0, 0, 170, 500};
+  Rect second = first;
+  second.box = {400, 0, 570, 500};
+  before.rects = {first, second};
+  before.labels = {{"A", Layer::Li, {0, 0, 170, 170}, true, 1, "signal", "input", false},
+                   {"Y", Layer::Li, {400, 0, 570, 170}, true, 2, "signal", "output", false}};
+  assignNets(before);
+  Cell after = before;
+  EXPECT_EQ(compareNets(before, after), "");
+  after.rects[1].box = {170, 0, 340, 500};  // now touches the first
+  std::string change = compareNets(before, after);
+  EXPECT_NE(change.find("merge"), std::string::npos) << change;
+}
+
+TEST(Nets, ASplitIsReported) {
+  Cell before;
+  Rect first;
+  first.layer = Layer::Li;
+  first.box = {0, 0, 170, 500};
+  Rect second = first;
+  second.box = {170, 0, 340, 500};
+  before.rects = {first, second};
+  assignNets(before);
+  Cell after = before;
+  after.rects[1].box = {175, 0, 345, 500};
+  std::string change = compareNets(before, after);
+  EXPECT_NE(change.find("splits"), std::string::npos) << change;
+}
+
+// RETARGETED INVERTER
+TEST(Retarget, EveryShapeKeepsHalfItsSpacingFromTheOutline) {
+  RetargetResult result = retargetInverter();
+  const Cell &cell = result.cell;
+  const RuleTable &rules = sky130Rules();
+  for (const auto &rect : cell.rects) {
+    if (rect.role == Role::Rail || isBand(rect.layer)) continue;
+    Coord margin = ceilToGrid(rules.spacing(rect.layer) / 2);
+    EXPECT_GE(rect.box.x0, margin) << layerName(rect.layer) << " " << formatBox(rect.box);
+    EXPECT_LE(rect.box.x1, cell.outline.x1 - margin) << layerName(rect.layer) << " " << formatBox(rect.box);
+    bool railNet = rect.layer == Layer::Li || rect.layer == Layer::Met1;
+    if (!railNet) {
+      EXPECT_GE(rect.box.y0, margin) << layerName(rect.layer) << " " << formatBox(rect.box);
+      EXPECT_LE(rect.box.y1, cell.outline.y1 - margin) << layerName(rect.layer) << " " << formatBox(rect.box);
+    }
+  }
+}
+
+TEST(Retarget, TwoCutsInOneDiffusionStayApartAndInside) {
+  RetargetResult result = retargetInverter();
+  const Cell &cell = result.cell;
+  std::vector<Box> cuts;
+  for (const auto &rect : cell.rects)
+    if (rect.layer == Layer::Licon && rect.role == Role::DiffCut) cuts.push_back(rect.box);
+  ASSERT_EQ(cuts.size(), 10u);  // two a side on the nMOS, three a side on the pMOS
+  for (size_t first = 0; first < cuts.size(); ++first) {
+    EXPECT_EQ(cuts[first].width(), 170);
+    EXPECT_EQ(cuts[first].height(), 170);
+    for (size_t second = first + 1; second < cuts.size(); ++second) {
+      Coord gapX = std::max(cuts[second].x0 - cuts[first].x1, cuts[first].x0 - cuts[second].x1);
+      Coord gapY = std::max(cuts[second].y0 - cuts[first].y1, cuts[first].y0 - cuts[second].y1);
+      EXPECT_GE(std::max(gapX, gapY), 170) << formatBox(cuts[first]) << " " << formatBox(cuts[second]);
+    }
+    bool inside = false;
+    for (const auto &rect : cell.rects)
+      if (rect.layer == Layer::Diff && rect.role != Role::Gate) {
+        Box grown{cuts[first].x0 - 40, cuts[first].y0 - 40, cuts[first].x1 + 40, cuts[first].y1 + 40};
+        if (rect.box.contains(grown)) inside = true;
+      }
+    EXPECT_TRUE(inside) << formatBox(cuts[first]);
+  }
+}
+
+TEST(Retarget, DevicesHaveTheTargetSizesAndSitOnTheirBands) {
+  RetargetResult result = retargetInverter();
+  Rows rows;
+  ASSERT_EQ(result.cell.devices.size(), 2u);
+  for (const auto &device : result.cell.devices) {
+    if (device.type == Doping::N) {
+      EXPECT_EQ(device.gate.height(), 1160);
+      EXPECT_EQ(device.gate.y0, rows.to.nmosDiff.low);
+      EXPECT_EQ(device.model, "nfet_01v8_lvt");
+    } else {
+      EXPECT_EQ(device.gate.height(), 1410);
+      EXPECT_EQ(device.gate.y1, rows.to.pmosDiff.high);
+      EXPECT_EQ(device.model, "pfet_01v8");
+    }
+    EXPECT_EQ(device.gate.width(), 150);
+  }
+}
+
+// The width by hand from the rules. Along x from the left keep-out of diff (0.135): source
+// contact licon.5c 0.06 -> 0.195, cut 0.17 -> 0.365, licon.11 0.055 -> gate at 0.42, L 0.15 ->
+// 0.57, licon.11 0.055 -> drain cut at 0.625 to 0.795. The drain's li1 column reaches li.5 0.08
+// past that cut (0.085 as drawn), and the Y pin shares the column's right edge as drawn, so the
+// pin's left edge is 0.705 or later and its centre takes the track at 1.15 (0.69 needs 0.605).
+// The pin ends at 1.235 and li1 keeps 0.085 from the outline: 1.32 um, rounded up to whole
+// 0.46 um sites: 1.38 um.
+TEST(Retarget, InverterWidthAgreesWithTheHandCalculation) {
+  RetargetResult result = retargetInverter();
+  const RuleTable &rules = sky130Rules();
+  Coord diffKeepOut = rules.spacing(Layer::Diff) / 2;
+  Coord gateLeft = diffKeepOut + 60 + 170 + rules.find("licon.11")->value;
+  Coord drainCut = gateLeft + 150 + rules.find("licon.11")->value;
+  Coord pinLeft = drainCut + 170 + 80 - 170;
+  Coord pinCentre = 230 + ((pinLeft + 85 - 230 + 459) / 460) * 460;
+  Coord width = pinCentre + 85 + rules.spacing(Layer::Li) / 2;
+  Coord sites = (width + 459) / 460 * 460;
+  EXPECT_EQ(gateLeft, 420);
+  EXPECT_EQ(pinLeft, 705);
+  EXPECT_EQ(pinCentre, 1150);
+  EXPECT_EQ(sites, 1380);
+  EXPECT_EQ(result.cell.outline.width(), sites);
+}
+
+TEST(Retarget, AWidthOverTheBandIsBadInput) {
+  try {
+    retargetInverter(1265, 1410);  // the nMOS band is 1.26 um
+    FAIL();
+  } catch (const Error &error) {
+    EXPECT_EQ(error.exitCode(), kExitBadInput);
+  }
+  EXPECT_NO_THROW(retargetInverter(1260, 1410));
+}
+
+TEST(Retarget, ASchematicWithoutTheLayoutDeviceIsBadInput) {
+  Rows rows;
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__inv_1.mag");
+  Subckt target = inverterTarget(1160, 1410);
+  target.devices[0].gate = "B";
+  try {
+    retargetCell(source, rows.from, rows.to, target, sky130Rules());
+    FAIL();
+  } catch (const Error &error) {
+    EXPECT_EQ(error.exitCode(), kExitBadInput);
+  }
+}
+
+}  // namespace
+}  // namespace kinrow
