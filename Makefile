@@ -12,26 +12,31 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 STEP := scripts/step.sh
 
 TARGET_SPICE := $(CELLS:%=build/views/$(TARGET_ROW)/spice/$(TARGET_ROW)__%.spice)
-TARGET_GDS := $(CELLS:%=build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds) \
-              $(ROW_CELLS:%=build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds)
+RETARGET_GDS := $(CELLS:%=build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds)
+TARGET_GDS := $(RETARGET_GDS) $(ROW_CELLS:%=build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds)
 TARGET_LEF := $(CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef) \
               $(ROW_CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef)
 SOURCE_LEF := $(CELLS:%=build/$(SOURCE_ROW)/lef/$(SOURCE_ROW)__%.lef)
 
-.PHONY: all tool library views test unit xor signoff bench clean
+.PHONY: all tool library retarget views test unit xor signoff bench clean
 .DELETE_ON_ERROR:
 
 all: library
 
 # TOOL
+# A copy of the project (signoff's fault runs) must not reuse a cache made for another folder.
 tool:
-	cmake -S . -B build/tool -DCMAKE_BUILD_TYPE=Release >/dev/null
+	@if [ -f build/tool/CMakeCache.txt ] && ! grep -q "^CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)$$" build/tool/CMakeCache.txt; then rm -rf build/tool; fi
+	cmake -S . -B build/tool -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
 	cmake --build build/tool -j $(JOBS)
 
 $(TOOL): tool
 
 # TARGET LIBRARY
 library: tool $(TARGET_SPICE) $(TARGET_GDS) $(TARGET_LEF) $(SOURCE_LEF)
+
+# The retargeted cells alone, which is what a planted compactor fault rebuilds.
+retarget: tool $(TARGET_SPICE) $(RETARGET_GDS)
 
 build/views/$(TARGET_ROW)/spice/$(TARGET_ROW)__%.spice: cells/$(SOURCE_ROW)/$(SOURCE_ROW)__%.spice templates/$(SOURCE_ROW).toml templates/$(TARGET_ROW).toml $(TOOL)
 	@mkdir -p $(@D)
@@ -54,11 +59,11 @@ $(ROW_CELLS:%=build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds) &: templates/$(TARGE
 
 build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef: build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds scripts/lef.tcl
 	@mkdir -p $(@D)
-	scripts/lef.sh build/$(TARGET_ROW)/mag $(TARGET_ROW)__$* $(@D)
+	$(MAGIC) scripts/lef.tcl build/$(TARGET_ROW)/mag $(TARGET_ROW)__$* $(@D) >$(@D)/$(TARGET_ROW)__$*.lef.log 2>&1
 
 build/$(SOURCE_ROW)/lef/$(SOURCE_ROW)__%.lef: cells/$(SOURCE_ROW)/$(SOURCE_ROW)__%.mag scripts/lef.tcl
 	@mkdir -p $(@D)
-	scripts/lef.sh cells/$(SOURCE_ROW) $(SOURCE_ROW)__$* $(@D)
+	$(MAGIC) scripts/lef.tcl cells/$(SOURCE_ROW) $(SOURCE_ROW)__$* $(@D) >$(@D)/$(SOURCE_ROW)__$*.lef.log 2>&1
 
 # Copies the rebuilt views over the committed ones; signoff's rebuilt check holds them equal.
 views: library

@@ -16,6 +16,11 @@ constexpr int kNarrowSite = 901;
 constexpr int kRailTooThin = 902;
 constexpr int kNoRoomForPtap = 903;
 constexpr int kNoRoomForNtap = 904;
+constexpr int kOverhangingImplants = 905;
+
+// The well label patch of the kit's fill cells, centred on a row edge.
+constexpr Coord kWellLabelHalfWidth = 60;
+constexpr Coord kWellLabelHalfHeight = 55;
 
 Coord rule(const std::string &name) {
   const Rule *found = sky130Rules().find(name);
@@ -84,10 +89,12 @@ Cell frame(const Template &row, const std::string &name, int sites) {
   addRect(cell, Layer::Standardc, cell.outline);
   addBand(cell, Layer::Nwell, row.nwell, width, row.nwellOverhang);
 
-  // Well labels sit on the row edges over the first site, as on the kit's fill cells.
+  // Well labels sit on the row edges over the first site
   Coord middle = row.siteWidth / 2;
-  Box pwellPatch{middle - 60, -55, middle + 60, 55};
-  Box nwellLabel{middle - 60, height - 55, middle + 60, height + 55};
+  Box pwellPatch{middle - kWellLabelHalfWidth, -kWellLabelHalfHeight, middle + kWellLabelHalfWidth,
+                 kWellLabelHalfHeight};
+  Box nwellLabel{middle - kWellLabelHalfWidth, height - kWellLabelHalfHeight, middle + kWellLabelHalfWidth,
+                 height + kWellLabelHalfHeight};
   addRect(cell, Layer::Pwell, pwellPatch);
 
   Coord halfRail = row.met1RailWidth / 2;
@@ -126,8 +133,10 @@ void addTap(Cell &cell, const Template &row, Doping doping, Coord low, int cuts,
   // The strap is as wide as the site allows, and passes the far end cut by li.5.
   Coord strapInset = rule("li.3") / 2;
   Coord railEdge = row.liRailWidth / 2;
-  Box strap = toTop ? Box{strapInset, low + enclosure - rule("li.5"), row.siteWidth - strapInset, row.rowHeight - railEdge}
-                    : Box{strapInset, railEdge, row.siteWidth - strapInset, high - enclosure + rule("li.5")};
+  Coord left = strapInset;
+  Coord right = row.siteWidth - strapInset;
+  Box strap = toTop ? Box{left, low + enclosure - rule("li.5"), right, row.rowHeight - railEdge}
+                    : Box{left, railEdge, right, high - enclosure + rule("li.5")};
   addRect(cell, Layer::Li, strap);
 }
 
@@ -156,6 +165,11 @@ Cell buildTap(const Template &row) {
   if (row.siteWidth / 2 - cut / 2 < rule("difftap.3") / 2)
     infeasibleError(kNarrowSite, where(row) + ": site width " + formatUm(row.siteWidth) +
                                      " leaves less than half of difftap.3 beside a tap of " + formatUm(cut));
+
+  // The tap's implants are the opposite of its neighbours' at the same height, so theirs must stop at the edge.
+  if (row.bandOverhang != 0)
+    infeasibleError(kOverhangingImplants, where(row) + ": bands.overhang is " + formatUm(row.bandOverhang) +
+                                              ", so a neighbour's nsdm would reach over the tap's psdm");
 
   // IMPLANT ROOM
   // The logic cells' nsdm reaches below y = 0 and their psdm above the row top; a flipped neighbour row

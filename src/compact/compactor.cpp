@@ -22,7 +22,7 @@ using Region = gtl::polygon_90_set_data<Coord>;
 using GtlRect = gtl::rectangle_data<Coord>;
 using GtlPolygon = gtl::polygon_90_with_holes_data<Coord>;
 
-constexpr Coord kOrderGap = kGrid;  // different nets never touch, whatever the rule table says
+constexpr Coord kOrderGap = kGrid;  // different nets and cuts never touch, whatever the rule table says
 constexpr Coord kPinSize = 170;
 
 enum class Axis { X, Y };
@@ -259,7 +259,7 @@ std::vector<Shape> buildShapes(const Cell &cell, const Context &context) {
 
   // MERGED SHAPES
   for (auto &[key, region] : regions) {
-    region -= gates;
+    if (key.first == Layer::Diff || key.first == Layer::Poly) region -= gates;
     for (const auto &piece : decompose(region)) {
       Shape shape;
       shape.rect.layer = key.first;
@@ -625,8 +625,10 @@ void buildConstraints(Pass &pass, const std::vector<Shape> &shapes, const Contex
         }
         if (!filled) graph.atLeast(hi(left), lo(right), gap.value, gap.rule);
       }
-      if (sameLayer && crossGap <= 0 && a.group != b.group)
-        graph.atLeast(hi(left), lo(right), kOrderGap, "order of different nets");
+      // Cuts never touch each other either, so a missing cut rule leaves a gap for DRC to see
+      // instead of one long cut.
+      if (sameLayer && crossGap <= 0 && (a.group != b.group || isCut(a.rect.layer)))
+        graph.atLeast(hi(left), lo(right), kOrderGap, "order of different nets and of cuts");
     }
   }
 }

@@ -219,7 +219,7 @@ TEST(Retarget, DevicesHaveTheTargetSizesAndSitOnTheirBands) {
   }
 }
 
-// The width by hand from the rules. Along x from the left keep-out of diff (0.135): source
+// Hand calculation of the width from the rules. Along x from the left keep-out of diff (0.135): source
 // contact licon.5c 0.06 -> 0.195, cut 0.17 -> 0.365, licon.11 0.055 -> gate at 0.42, L 0.15 ->
 // 0.57, licon.11 0.055 -> drain cut at 0.625 to 0.795. The drain's li1 column reaches li.5 0.08
 // past that cut (0.085 as drawn), and the Y pin shares the column's right edge as drawn, so the
@@ -264,6 +264,41 @@ TEST(Retarget, ASchematicWithoutTheLayoutDeviceIsBadInput) {
   } catch (const Error &error) {
     EXPECT_EQ(error.exitCode(), kExitBadInput);
   }
+}
+
+RuleTable without(const std::string &name) {
+  std::vector<Rule> kept;
+  for (const auto &rule : sky130Rules().all())
+    if (rule.name != name) kept.push_back(rule);
+  return RuleTable(kept);
+}
+
+TEST(Retarget, CutsStayApartWithoutTheirSpacingRule) {
+  Rows rows;
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__inv_1.mag");
+  RuleTable rules = without("licon.2");
+  RetargetResult result = retargetCell(source, rows.from, rows.to, inverterTarget(1160, 1410), rules);
+  std::vector<Box> cuts;
+  for (const auto &rect : result.cell.rects)
+    if (rect.layer == Layer::Licon) cuts.push_back(rect.box);
+  Coord closest = 1000000;
+  for (size_t first = 0; first < cuts.size(); ++first)
+    for (size_t second = first + 1; second < cuts.size(); ++second) {
+      Coord gapX = std::max(cuts[second].x0 - cuts[first].x1, cuts[first].x0 - cuts[second].x1);
+      Coord gapY = std::max(cuts[second].y0 - cuts[first].y1, cuts[first].y0 - cuts[second].y1);
+      closest = std::min(closest, std::max(gapX, gapY));
+    }
+  EXPECT_GE(closest, kGrid);
+  EXPECT_LT(closest, 170);  // the rule binds in this cell, so the planted fault is visible to DRC
+}
+
+TEST(Retarget, DifferentNetsStayApartWithoutTheLiSpacingRule) {
+  Rows rows;
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__inv_1.mag");
+  RuleTable rules = without("li.3");
+  RetargetResult result = retargetCell(source, rows.from, rows.to, inverterTarget(1160, 1410), rules);
+  Cell cell = result.cell;
+  EXPECT_NO_THROW(assignNets(cell));
 }
 
 }  // namespace

@@ -243,6 +243,14 @@ TEST(TapRoom, PtapCeilingTakesTheLowerLimit) {
   EXPECT_EQ(only(buildTap(row), Layer::Tap, Doping::P), (Box{145, 315, 315, 1065}));
 }
 
+TEST(TapRoom, OverhangingImplantsFail) {
+  Template row = target();
+  row.bandOverhang = 5;
+  Error error = tapError(row);
+  EXPECT_EQ(error.id(), 905);
+  EXPECT_EQ(error.exitCode(), kExitInfeasible);
+}
+
 TEST(TapRoom, SourceRowTapMatchesTheKitImplants) {
   Cell cell = buildTap(loadTemplate(repoFile("templates/kr272.toml")));
   std::vector<Box> psdm = boxes(cell, Layer::Psdm);
@@ -283,7 +291,7 @@ TEST(CellsCommand, WritesNothingForAnotherKit) {
 TEST(CellsCommand, ExitsWithOneFromTheCommandLine) {
   fs::path folder = scratchFolder("command_line");
   std::string command = std::string(KINROW_BINARY) + " cells --to " + repoFile("tests/cases/tapfill/nokit.toml") +
-                        " -o " + folder.string() + " > /dev/null 2>&1";
+                        " -o " + folder.string();
   int status = std::system(command.c_str());
   ASSERT_TRUE(WIFEXITED(status));
   EXPECT_EQ(WEXITSTATUS(status), kExitBadInput);

@@ -1,0 +1,124 @@
+Design review
+=============
+
+Each row below is a failing case found in the plan before design work began, by working concrete
+cases through it with only the requirements and the plan at hand. The row gives the fix taken into
+the plan and the test or run that covers it. Rows S1 to S5 come from a second reading of the plan,
+in which nothing was simulated. Where the part that a row concerns is not built yet, the row says
+so and the case stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Free left edges of the inverter's poly pad, pin and source diffusion fall to x = 0, and the
+       nMOS endcap to y = 0. A mirrored neighbour or a row flipped about VGND then shorts two inputs.
+     - blocker
+     - Every shape keeps half its own layer's spacing from the outline on all four sides. Edges off
+       the critical path are placed next to their own shape's opposite edge.
+     - Unit test ``Retarget.EveryShapeKeepsHalfItsSpacingFromTheOutline``; signoff abutment on
+       every kr408 cell in every pair and flip.
+   * - R2
+     - Each ngspice process spends 6 to 8 s loading the models, so one process per table point
+       costs about 19 min of characterisation on 8 cores and over 88 min on 2.
+     - blocker
+     - One ngspice process per cell and corner with ``.control`` loops, scalar setup and hold,
+       studies only under signoff, injection at tt only.
+     - Step times printed by ``make test``. Characterisation is not built yet, so its budget is
+       not measured.
+   * - R3
+     - The CE3-on-X1 fault leaves every single upset tolerated and keeps <N1, N2>, so the asserted
+       tables are the same as for the clean cell.
+     - major
+     - Line 14 of Algorithm 1 read as the paper's D2 case, the complete failing list up to pairs
+       asserted, and a C-element with both inputs on one net reported as a structural fault.
+     - Not built yet: the upset checker and the flip-flops.
+   * - R4
+     - Dropping one spacing rule lets shapes merge into one polygon, so DRC sees no spacing edge and
+       only LVS fails, while the fault entry names drc.
+     - major
+     - An order constraint, independent of the rule table, keeps different nets 5 nm apart, and the
+       nets are extracted again after each pass (a merge or split exits 2).
+     - Unit tests ``Nets.AMergeIsReported``, ``Nets.ASplitIsReported`` and
+       ``Retarget.CutsStayApartWithoutTheirSpacingRule``; the dropped-spacing fault
+       (``fails = "drc"``). li.3 does not bind in kr408__inv_1: removing each spacing rule in turn
+       changed the layout only for licon.2, so the fault drops licon.2. Its first run showed that
+       two cuts of one net then merged into one 0.17 x 0.265 um licon, which the kit's deck
+       accepts as a rectangle, so the order constraint now keeps every pair of cuts apart as well.
+   * - R5
+     - One strike on a shared inverted clock opens every master gate at once and writes D into N1
+       and N2.
+     - major
+     - Each transmission-gate group takes its inverted clock from its own inverter, and the
+       injection study strikes every net that touches diffusion.
+     - Not built yet: the flip-flops and the injection study.
+   * - R6
+     - pfet_01v8 at L = 0.15 um leaks 730 times more than pfet_01v8_hvt, so a floating node fails
+       the 1 us retention row at ss_100C_1v60.
+     - major
+     - The pMOS of every isolating transmission gate is drawn at L = 0.25 um through the sizing
+       table, and droop is measured from the level after the clock edge.
+     - Not built yet: the flip-flops and the retention bench. The sizing table's length override
+       has unit tests (``tests/unit/test_size.cpp``).
+   * - R7
+     - The y pass constrained only different nets, so two cuts of one diffusion landed on the same
+       y, and the reader expanded mcon at 0.17 spacing instead of 0.19.
+     - major
+     - Every non-touching pair on one layer is constrained whatever its net, and mcon squares are
+       expanded at 0.19.
+     - Unit test ``Retarget.TwoCutsInOneDiffusionStayApartAndInside``; the reader's expansion
+       tests against Magic's output; signoff DRC and LVS on every cell.
+   * - R8
+     - The compare bench drove each cell from an ideal ramp, so a larger input capacitance cost the
+       kr408 cell nothing.
+     - minor
+     - Every cell under test is driven through one extracted sky130_fd_sc_hd__inv_1, and a
+       fan-out-4 ratio is printed beside the 5 fF one.
+     - Not built yet: the compare bench.
+   * - R9
+     - The master latch output and the Q port shared one name.
+     - minor
+     - The inner latch outputs are QM and QS.
+     - Not built yet: the flip-flops.
+   * - S1
+     - A slow falling CLK edge turns the master's local inverted clocks on while the slave's nMOS
+       gates still see about 0.7 V, so M1 and M2 discharge through QM and Q falls on the inactive
+       edge.
+     - major
+     - Each gate group gets its own two-inverter clock buffer, so both phases are local. A falling
+       edge with D opposite to Q is tested at the slowest tabulated CLK slew at both corners.
+     - Not built yet: the flip-flops (pending row ``kr408:review:slow_clock_fall``).
+   * - S2
+     - A hold time found from clock-to-Q accepts storage nodes isolated at about 1.0 V, which
+       leakage then takes through the threshold well within 1 us.
+     - major
+     - The setup and hold bisection also requires every floating node to settle at its level, and
+       retention is run once with D changing exactly at the Liberty limits.
+     - Not built yet: characterisation and the flip-flops (``kr408:review:half_written_nodes``).
+   * - S3
+     - A strike on the shared data node or QM drives it below ground, opens the slave's nMOS gates
+       and discharges every storage node, while a bench with D opposite to the stored value cannot
+       show it.
+     - major
+     - Every strike runs with D equal and opposite to the stored value, and each storage gate has
+       its own buffer.
+     - Not built yet: the flip-flops and the injection study (``kr408:review:shared_node_strike``).
+   * - S4
+     - Scalar setup and hold times from one slew let STA accept data that arrives 100 ps too late
+       at a 1 ns data slew.
+     - major
+     - Setup and hold are tables over data and clock slew, with at least the corners of the delay
+       table's slew range.
+     - Not built yet: characterisation (``kr408:review:scalar_constraints``).
+   * - S5
+     - The C-element's Verilog drives z when the cell holds, so a Muller pipeline simulates as x.
+     - major
+     - The Verilog keeps the last driven value when not driving, and Liberty keeps the three-state
+       description. The pipeline netlist is simulated once.
+     - Not built yet: the C-elements (``kr408:review:c_element_hold_model``).

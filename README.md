@@ -1,0 +1,88 @@
+# kinrow retargeter
+
+Kinrow moves SKY130 standard cells drawn in Magic on the 2.72 um source row (kr272, with
+sky130_fd_sc_hd-style rails) onto a 4.08 um 12-track row (kr408) with wider, faster devices. The
+`kinrow` tool (C++17) reads a source .mag, compacts it along x and then y under the kit's rules,
+grows the device widths to fill the taller row, and writes GDS and .mag from its own geometry core.
+The rest of the project turns that output into a cell library and signs it off.
+
+## Building and testing
+
+On a fresh machine, from the project's root:
+
+```
+make        # builds kinrow and the kr408 library (layouts, LEF, target schematics)
+make test   # unit tests, a rebuild from source, the .mag/GDS XOR and both signoff runs
+```
+
+`.ci/run` installs the Debian packages that the build uses (cmake, g++, libboost-graph-dev,
+libtomlplusplus-dev, libcli11-dev, libgtest-dev) and calls `make test`. `make bench` prints the
+retarget time of every cell and of the whole library. `make views` copies the rebuilt LEF and
+target schematics over the committed ones in views/kr408/.
+
+The project also needs these tools, which it does not install: Magic, netgen, KLayout, ngspice,
+OpenROAD, the sky130A kit under `$PDK_ROOT`, and `signoff`. Sign-off is the `signoff` command on
+the machine (`signoff help`), configured by signoff/kr408.toml and signoff/kr272.toml. Only a
+run whose last line is SIGNOFF PASS is signed off. Until every item of the specification is built,
+the kr408 run ends in SIGNOFF OPEN, and signoff/pending lists each open item with its reason.
+
+## Rows
+
+The templates/ folder holds one TOML file per row, with every fixed height of the row. The tool
+prints the template it used at the top of each report.
+
+| item | kr272 (source) | kr408 (target) |
+| --- | --- | --- |
+| row height | 2.72 um | 4.08 um (12 tracks of 0.34 um) |
+| site | unithd, 0.46 um | kr408site, 0.46 um (views/kr408/lef/kr408_site.lef) |
+| nMOS | nfet_01v8, diff y 0.235 to 0.885 | nfet_01v8_lvt, diff y 0.235 to 1.495 |
+| pMOS | pfet_01v8_hvt, diff y 1.485 to 2.485 | pfet_01v8, diff y 2.345 to 3.845 |
+| n-well | y 1.305 to 2.91 | y 2.00 to 4.27 |
+
+Pins are li1 squares of 0.17 um centred on x = 0.23 + 0.46 i and y = 0.17 + 0.34 j.
+
+We read the specification's "L is at least 0.35 um for the lvt type" as the kit's poly.1b rule,
+which binds pfet_01v8_lvt, and no kr408 cell uses that device. nfet_01v8_lvt has model bins and
+rules from L = 0.15 um and from W = 0.42 um only, so every kr408 nMOS is at least 0.42 um wide and
+the 0.36 um minimum under areaid.standardc applies to nfet_01v8 on the source row. Please correct
+us if the users meant otherwise.
+
+## The kinrow command
+
+| command | reads | writes |
+| --- | --- | --- |
+| `kinrow size --source S --cell C --from T1 --to T2 [--sizing F] -o OUT` | source schematic, both templates, optional sizing table | target schematic |
+| `kinrow retarget --source M --cell C --from T1 --to T2 --schematic S -o DIR` | source .mag, both templates, target schematic | C.gds, C.mag, C.report |
+| `kinrow cells --to T -o DIR` | target template | tap_1, fill_1 and fill_2 (GDS and .mag) |
+
+| exit code | meaning |
+| --- | --- |
+| 0 | success |
+| 1 | bad input: the message names the file, the line and the shape |
+| 2 | the constraints cannot hold (the rules on the cycle are named), or a pass merged or split a net |
+
+Every message has a number, listed in doc/messages.md. A failed run writes no output file.
+
+`kinrow size` scales each device width by the ratio of the target band to the source band for its
+type (1.94 for nMOS, 1.50 for pMOS), rounds down to the 5 nm grid and clamps to the band and the
+model's minimum. A cell may override a device's width and length in cells/kr272/CELL.sizing.
+
+## Source cells
+
+Source cells are drawn in Magic on the kr272 template, each beside a schematic written from its
+function (cells/kr272/). The reader accepts one nMOS row and one pMOS row, vertical gates, and no
+device across the n-well edge. Every shape keeps half its layer's spacing from the outline, so
+cells abut in any flip. A pin is a 0.17 um li1 square labelled as a port.
+
+## Folders
+
+| folder | contents |
+| --- | --- |
+| src/ | kinrow: geometry, io (readers and writers), rules, template, size, compact, cells, tool |
+| templates/ | kr272.toml, kr408.toml |
+| cells/kr272/ | source layouts and schematics |
+| cells/kr408/ | schematics of the tap and fill cells |
+| views/kr408/ | committed LEF and target schematics, generated and held equal to the rebuilt ones |
+| signoff/ | signoff configurations, the locked limits and the pending list |
+| tests/ | unit tests, test cases, fixtures, the XOR check and the planted faults |
+| doc/ | design review, messages, results |
