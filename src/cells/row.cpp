@@ -1,5 +1,7 @@
 #include "cells/row.hpp"
 
+#include <algorithm>
+
 #include "geometry/errors.hpp"
 
 namespace kinrow {
@@ -8,13 +10,9 @@ namespace {
 
 constexpr Coord kCut = 170;
 
-void addBand(Cell &cell, Layer layer, const Band &band, Coord overhang) {
-  if (!band.present()) return;
-  Rect rect;
-  rect.layer = layer;
-  rect.box = {cell.outline.x0 - overhang, band.low, cell.outline.x1 + overhang, band.high};
-  cell.rects.push_back(rect);
-}
+// The well label patch of the kit's fill cells, centred on a row edge.
+constexpr Coord kWellLabelHalfWidth = 60;
+constexpr Coord kWellLabelHalfHeight = 55;
 
 const Label *findPort(const std::vector<Label> &ports, const std::string &text) {
   for (const auto &label : ports)
@@ -28,6 +26,14 @@ Box railBox(Layer layer, int side, const Template &row, Coord width) {
   Coord half = (layer == Layer::Met1 ? row.met1RailWidth : row.liRailWidth) / 2;
   Coord centre = side < 0 ? 0 : row.rowHeight;
   return {0, centre - half, width, centre + half};
+}
+
+void addBand(Cell &cell, Layer layer, const Band &band, Coord overhang) {
+  if (!band.present()) return;
+  Rect rect;
+  rect.layer = layer;
+  rect.box = {cell.outline.x0 - overhang, band.low, cell.outline.x1 + overhang, band.high};
+  cell.rects.push_back(rect);
 }
 
 void addRowBands(Cell &cell, const Template &row) {
@@ -45,7 +51,7 @@ void addRowBands(Cell &cell, const Template &row) {
 void addRails(Cell &cell, const Template &row) {
   Coord width = cell.outline.width();
   for (int side : {-1, 1})
-    for (Layer layer : {Layer::Li, Layer::Met1}) {
+    for (Layer layer : {Layer::Met1, Layer::Li}) {
       Rect rail;
       rail.layer = layer;
       rail.role = Role::Rail;
@@ -69,11 +75,13 @@ void addRailCuts(Cell &cell, const Template &row) {
   }
 }
 
-void addSupplyLabels(Cell &cell, const Template &row, const std::vector<Label> &ports) {
+void addSupplyPorts(Cell &cell, const Template &row, const std::vector<Label> &ports) {
   Coord width = cell.outline.width();
   Coord middle = row.siteWidth / 2;
-  Box bottomSquare{middle - kCut / 2, -kCut / 2, middle + kCut / 2, kCut / 2};
-  Box topSquare{middle - kCut / 2, row.rowHeight - kCut / 2, middle + kCut / 2, row.rowHeight + kCut / 2};
+  Box pwellPatch{middle - kWellLabelHalfWidth, -kWellLabelHalfHeight, middle + kWellLabelHalfWidth,
+                 kWellLabelHalfHeight};
+  Box nwellPatch{middle - kWellLabelHalfWidth, row.rowHeight - kWellLabelHalfHeight, middle + kWellLabelHalfWidth,
+                 row.rowHeight + kWellLabelHalfHeight};
 
   struct Supply {
     const char *text;
@@ -83,22 +91,25 @@ void addSupplyLabels(Cell &cell, const Template &row, const std::vector<Label> &
   const Supply supplies[] = {
       {"VGND", Layer::Met1, railBox(Layer::Met1, -1, row, width)},
       {"VPWR", Layer::Met1, railBox(Layer::Met1, 1, row, width)},
-      {"VPB", Layer::Nwell, topSquare},
-      {"VNB", Layer::Pwell, bottomSquare},
+      {"VPB", Layer::Nwell, nwellPatch},
+      {"VNB", Layer::Pwell, pwellPatch},
   };
+  std::vector<Label> placed;
   for (const auto &supply : supplies) {
     const Label *given = findPort(ports, supply.text);
     if (!given) inputError(730, std::string("the cell has no ") + supply.text + " port to carry over");
     Label label = *given;
     label.layer = supply.layer;
     label.box = supply.box;
-    cell.labels.push_back(label);
+    placed.push_back(label);
   }
+  std::stable_sort(placed.begin(), placed.end(),
+                   [](const Label &first, const Label &second) { return first.portIndex < second.portIndex; });
+  cell.labels.insert(cell.labels.end(), placed.begin(), placed.end());
 
-  // P-WELL SQUARE FOR VNB
   Rect pwell;
   pwell.layer = Layer::Pwell;
-  pwell.box = bottomSquare;
+  pwell.box = pwellPatch;
   cell.rects.push_back(pwell);
 }
 

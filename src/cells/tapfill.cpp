@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <stdexcept>
 
+#include "cells/row.hpp"
 #include "geometry/errors.hpp"
 #include "rules/rules.hpp"
 
@@ -18,9 +19,6 @@ constexpr int kNoRoomForPtap = 903;
 constexpr int kNoRoomForNtap = 904;
 constexpr int kOverhangingImplants = 905;
 
-// The well label patch of the kit's fill cells, centred on a row edge.
-constexpr Coord kWellLabelHalfWidth = 60;
-constexpr Coord kWellLabelHalfHeight = 55;
 
 Coord rule(const std::string &name) {
   const Rule *found = sky130Rules().find(name);
@@ -39,27 +37,18 @@ void addRect(Cell &cell, Layer layer, const Box &box, Role role = Role::Plain, D
   cell.rects.push_back(rect);
 }
 
-void addPort(Cell &cell, const std::string &text, Layer layer, const Box &box, int index,
-             const std::string &portClass, bool abutment) {
+Label supplyPort(const std::string &text, int index, const std::string &portClass, bool abutment) {
   Label label;
   label.text = text;
-  label.layer = layer;
-  label.box = box;
   label.port = true;
   label.portIndex = index;
   label.portClass = portClass;
   label.portUse = "bidirectional";
   label.abutment = abutment;
-  cell.labels.push_back(label);
+  return label;
 }
 
-void addBand(Cell &cell, Layer layer, const Band &band, Coord width, Coord overhang) {
-  if (band.present()) addRect(cell, layer, {-overhang, band.low, width + overhang, band.high});
-}
-
-// RAILS, WELLS AND PORTS
-// Every cell of the row shares this frame: met1 and li1 rails joined by one mcon in each site, the
-// n-well, areaid.standardc, a pwell patch under the VNB label, and the ports in the kit's order.
+// RAILS AND PORTS
 Cell frame(const Template &row, const std::string &name, int sites) {
   if (sites < 1) inputError(kBadSites, name + ": a cell needs at least one site, not " + std::to_string(sites));
   Coord cut = rule("ct.1");
@@ -73,35 +62,11 @@ Cell frame(const Template &row, const std::string &name, int sites) {
 
   Cell cell;
   cell.name = name;
-  Coord width = sites * row.siteWidth;
-  Coord height = row.rowHeight;
-  cell.outline = {0, 0, width, height};
-
-  for (Coord y : {Coord{0}, height}) {
-    addRect(cell, Layer::Met1, {0, y - row.met1RailWidth / 2, width, y + row.met1RailWidth / 2}, Role::Rail);
-    addRect(cell, Layer::Li, {0, y - row.liRailWidth / 2, width, y + row.liRailWidth / 2}, Role::Rail);
-    for (int site = 0; site < sites; ++site) {
-      Coord centre = site * row.siteWidth + row.siteWidth / 2;
-      addRect(cell, Layer::Mcon, {centre - cut / 2, y - cut / 2, centre + cut / 2, y + cut / 2});
-    }
-  }
-
-  addRect(cell, Layer::Standardc, cell.outline);
-  addBand(cell, Layer::Nwell, row.nwell, width, row.nwellOverhang);
-
-  // Well labels sit on the row edges over the first site
-  Coord middle = row.siteWidth / 2;
-  Box pwellPatch{middle - kWellLabelHalfWidth, -kWellLabelHalfHeight, middle + kWellLabelHalfWidth,
-                 kWellLabelHalfHeight};
-  Box nwellLabel{middle - kWellLabelHalfWidth, height - kWellLabelHalfHeight, middle + kWellLabelHalfWidth,
-                 height + kWellLabelHalfHeight};
-  addRect(cell, Layer::Pwell, pwellPatch);
-
-  Coord halfRail = row.met1RailWidth / 2;
-  addPort(cell, "VGND", Layer::Met1, {0, -halfRail, width, halfRail}, 1, "ground", true);
-  addPort(cell, "VNB", Layer::Pwell, pwellPatch, 2, "ground", false);
-  addPort(cell, "VPB", Layer::Nwell, nwellLabel, 3, "power", false);
-  addPort(cell, "VPWR", Layer::Met1, {0, height - halfRail, width, height + halfRail}, 4, "power", true);
+  cell.outline = {0, 0, sites * row.siteWidth, row.rowHeight};
+  addRails(cell, row);
+  addSupplyPorts(cell, row,
+                 {supplyPort("VGND", 1, "ground", true), supplyPort("VNB", 2, "ground", false),
+                  supplyPort("VPB", 3, "power", false), supplyPort("VPWR", 4, "power", true)});
   return cell;
 }
 
@@ -148,11 +113,7 @@ std::string fillName(const Template &row, int sites) { return row.name + "__fill
 
 Cell buildFill(const Template &row, int sites) {
   Cell cell = frame(row, fillName(row, sites), sites);
-  Coord width = cell.outline.x1;
-  addBand(cell, Layer::Nsdm, row.nsdm, width, row.bandOverhang);
-  addBand(cell, Layer::Psdm, row.psdm, width, row.bandOverhang);
-  addBand(cell, Layer::Lvtn, row.lvtn, width, row.bandOverhang);
-  addBand(cell, Layer::Hvtp, row.hvtp, width, row.bandOverhang);
+  addRowBands(cell, row);
   cell.properties["LEFclass"] = "CORE SPACER";
   return cell;
 }
@@ -208,8 +169,10 @@ Cell buildTap(const Template &row) {
   addRect(cell, Layer::Nsdm, {0, nsdmBottom, width, height - highStrip});
   if (highStrip > 0) addRect(cell, Layer::Psdm, {0, height - highStrip, width, height + highStrip});
 
-  addBand(cell, Layer::Lvtn, row.lvtn, width, row.bandOverhang);
-  addBand(cell, Layer::Hvtp, row.hvtp, width, row.bandOverhang);
+  addRect(cell, Layer::Standardc, cell.outline);
+  addBand(cell, Layer::Nwell, row.nwell, row.nwellOverhang);
+  addBand(cell, Layer::Lvtn, row.lvtn, row.bandOverhang);
+  addBand(cell, Layer::Hvtp, row.hvtp, row.bandOverhang);
   cell.properties["LEFclass"] = "CORE WELLTAP";
   return cell;
 }

@@ -2,25 +2,21 @@
 
 #include <algorithm>
 #include <array>
-#include <boost/polygon/polygon.hpp>
 #include <map>
 #include <set>
 #include <sstream>
 
-#include "compact/connectivity.hpp"
 #include "cells/row.hpp"
+#include "compact/connectivity.hpp"
 #include "compact/constraint_graph.hpp"
 #include "geometry/errors.hpp"
+#include "geometry/region.hpp"
 
 namespace kinrow {
 
 namespace {
 
-namespace gtl = boost::polygon;
 using namespace boost::polygon::operators;
-using Region = gtl::polygon_90_set_data<Coord>;
-using GtlRect = gtl::rectangle_data<Coord>;
-using GtlPolygon = gtl::polygon_90_with_holes_data<Coord>;
 
 constexpr Coord kOrderGap = kGrid;  // different nets and cuts never touch, whatever the rule table says
 constexpr Coord kPinSize = 170;
@@ -56,10 +52,6 @@ void setSpan(Box &box, Axis axis, Coord lowValue, Coord highValue) {
   }
 }
 
-GtlRect toGtl(const Box &box) { return GtlRect(box.x0, box.y0, box.x1, box.y1); }
-Box fromGtl(const GtlRect &rect) {
-  return {gtl::xl(rect), gtl::yl(rect), gtl::xh(rect), gtl::yh(rect)};
-}
 
 bool covered(const Region &region, const Box &box) {
   if (box.empty()) return true;

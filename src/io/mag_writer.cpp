@@ -10,15 +10,13 @@
 #include <boost/polygon/polygon.hpp>
 
 #include "geometry/errors.hpp"
+#include "geometry/region.hpp"
 
 namespace kinrow {
 
 namespace {
 
-namespace gtl = boost::polygon;
 using namespace gtl::operators;
-using Region = gtl::polygon_90_set_data<Coord>;
-using GtlRect = gtl::rectangle_data<Coord>;
 
 constexpr Coord kCutSize = 170;
 
@@ -33,21 +31,7 @@ bool ownProperty(const std::string &key) {
   return key == "FIXED_BBOX" || key == "LEFsite" || key == "LEFsymmetry" || key.rfind("MASKHINTS_", 0) == 0;
 }
 
-Region toRegion(const std::vector<Box> &boxes) {
-  Region region;
-  for (const auto &box : boxes)
-    if (!box.empty()) region.insert(GtlRect(box.x0, box.y0, box.x1, box.y1));
-  return region;
-}
 
-std::vector<Box> toBoxes(const Region &region) {
-  std::vector<GtlRect> pieces;
-  region.get_rectangles(pieces);
-  std::vector<Box> boxes;
-  for (const auto &piece : pieces) boxes.push_back({gtl::xl(piece), gtl::yl(piece), gtl::xh(piece), gtl::yh(piece)});
-  std::sort(boxes.begin(), boxes.end());
-  return boxes;
-}
 
 bool emptyRegion(const Region &region) { return toBoxes(region).empty(); }
 

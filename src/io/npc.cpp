@@ -8,15 +8,13 @@
 #include <boost/polygon/polygon.hpp>
 
 #include "geometry/errors.hpp"
+#include "geometry/region.hpp"
 
 namespace kinrow {
 
 namespace {
 
-namespace gtl = boost::polygon;
 using namespace gtl::operators;
-using Region = gtl::polygon_90_set_data<Coord>;
-using GtlRect = gtl::rectangle_data<Coord>;
 
 constexpr Coord kInfinity = Coord{1} << 40;
 
@@ -28,21 +26,7 @@ constexpr Coord kBridgeWidth = 270;
 constexpr Coord kClose = 130;
 
 // REGIONS
-Region toRegion(const std::vector<Box> &boxes) {
-  Region region;
-  for (const auto &box : boxes)
-    if (!box.empty()) region.insert(GtlRect(box.x0, box.y0, box.x1, box.y1));
-  return region;
-}
 
-std::vector<Box> toBoxes(const Region &region) {
-  std::vector<GtlRect> pieces;
-  region.get_rectangles(pieces);
-  std::vector<Box> boxes;
-  for (const auto &piece : pieces) boxes.push_back({gtl::xl(piece), gtl::yl(piece), gtl::xh(piece), gtl::yh(piece)});
-  std::sort(boxes.begin(), boxes.end());
-  return boxes;
-}
 
 std::vector<Box> grownBoxes(const std::vector<Box> &boxes, Coord distance) {
   std::vector<Box> grown;

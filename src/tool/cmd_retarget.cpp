@@ -57,7 +57,7 @@ int runRetarget(const RetargetOptions &options, std::ostream &log) {
     if (label.port) ports.push_back(label);
   addRowBands(cell, to);
   addRailCuts(cell, to);
-  addSupplyLabels(cell, to, ports);
+  addSupplyPorts(cell, to, ports);
 
   // FINAL NETS AND SIZES
   Cell check = cell;

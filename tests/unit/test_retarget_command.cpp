@@ -1,0 +1,90 @@
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <sys/wait.h>
+
+namespace {
+
+namespace fs = std::filesystem;
+
+const std::string kRoot = KINROW_SOURCE_DIR;
+
+struct Outcome {
+  int exitCode = -1;
+  std::string errors;
+};
+
+fs::path scratch(const std::string &name) {
+  fs::path folder = fs::temp_directory_path() / ("kinrow_retarget_" + name + "_" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  return folder;
+}
+
+Outcome retarget(const std::string &source, const std::string &target, const fs::path &output) {
+  fs::path errors = output.string() + ".stderr";
+  std::string command = std::string(KINROW_BINARY) + " retarget --source " + source + " --cell kr408__inv_1" +
+                        " --from " + kRoot + "/templates/kr272.toml --to " + target + " --schematic " + kRoot +
+                        "/views/kr408/spice/kr408__inv_1.spice -o " + output.string() + " >/dev/null 2>" +
+                        errors.string();
+  int status = std::system(command.c_str());
+  Outcome outcome;
+  outcome.exitCode = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  std::ifstream stream(errors);
+  std::stringstream text;
+  text << stream.rdbuf();
+  outcome.errors = text.str();
+  fs::remove(errors);
+  return outcome;
+}
+
+bool emptyOrMissing(const fs::path &folder) { return !fs::exists(folder) || fs::is_empty(folder); }
+
+TEST(RetargetCommand, WritesAllThreeFilesWithTheTemplatesOnTop) {
+  fs::path output = scratch("good");
+  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag", kRoot + "/templates/kr408.toml", output);
+  ASSERT_EQ(outcome.exitCode, 0) << outcome.errors;
+  for (const char *suffix : {".gds", ".mag", ".report"})
+    EXPECT_TRUE(fs::exists(output / (std::string("kr408__inv_1") + suffix))) << suffix;
+  std::ifstream report(output / "kr408__inv_1.report");
+  std::string first, second, third;
+  std::getline(report, first);
+  std::getline(report, second);
+  std::getline(report, third);
+  EXPECT_EQ(third, "## source template");
+  fs::remove_all(output);
+}
+
+TEST(RetargetCommand, TruncatedLayoutExitsOneAndWritesNothing) {
+  fs::path output = scratch("truncated");
+  Outcome outcome = retarget(kRoot + "/tests/cases/reader/truncated.mag", kRoot + "/templates/kr408.toml", output);
+  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("truncated.mag"), std::string::npos) << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+}
+
+TEST(RetargetCommand, TemplateOfAnotherKitExitsOne) {
+  fs::path output = scratch("nokit");
+  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag", kRoot + "/tests/cases/templates/nokit.toml", output);
+  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+}
+
+// The n-well starts at 1.6 um, so diff/tap.9 ends the nMOS diffusion at 1.26 um while the target
+// width puts its top at 1.395 um.
+TEST(RetargetCommand, InfeasibleRowExitsTwoNamingTheRulesAndWritesNothing) {
+  fs::path output = scratch("infeasible");
+  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag",
+                             kRoot + "/tests/cases/compact/kr408_low_nwell.toml", output);
+  EXPECT_EQ(outcome.exitCode, 2) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("diff/tap.9"), std::string::npos) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("gate width of XM1"), std::string::npos) << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+}
+
+}  // namespace
