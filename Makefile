@@ -38,7 +38,10 @@ library: tool $(TARGET_SPICE) $(TARGET_GDS) $(TARGET_LEF) $(SOURCE_LEF)
 # The retargeted cells alone, which is what a planted compactor fault rebuilds.
 retarget: tool $(TARGET_SPICE) $(RETARGET_GDS)
 
-build/views/$(TARGET_ROW)/spice/$(TARGET_ROW)__%.spice: cells/$(SOURCE_ROW)/$(SOURCE_ROW)__%.spice templates/$(SOURCE_ROW).toml templates/$(TARGET_ROW).toml $(TOOL)
+# A cell's sizing table is optional, and a prerequisite where it exists.
+.SECONDEXPANSION:
+build/views/$(TARGET_ROW)/spice/$(TARGET_ROW)__%.spice: cells/$(SOURCE_ROW)/$(SOURCE_ROW)__%.spice templates/$(SOURCE_ROW).toml templates/$(TARGET_ROW).toml $(TOOL) \
+    $$(wildcard cells/$(SOURCE_ROW)/$(SOURCE_ROW)__$$*.sizing)
 	@mkdir -p $(@D)
 	$(TOOL) size --source $< --cell $(TARGET_ROW)__$* --from templates/$(SOURCE_ROW).toml --to templates/$(TARGET_ROW).toml \
 	  $(if $(wildcard cells/$(SOURCE_ROW)/$(SOURCE_ROW)__$*.sizing),--sizing cells/$(SOURCE_ROW)/$(SOURCE_ROW)__$*.sizing) -o $@
