@@ -165,23 +165,21 @@ std::string MagWriter::text() {
   if (Region overlap = diffCutRegion & poly; !emptyRegion(overlap)) conflict("diff cut", "poly", overlap);
   if (Region overlap = polyCutRegion & (diff + tap); !emptyRegion(overlap)) conflict("poly cut", "diff or tap", overlap);
 
+  // CUTS BY DOPING
+  auto splitByDoping = [&](const std::vector<Box> &cuts, const Region &first, const Region &second,
+                           std::vector<Box> &inFirst, std::vector<Box> &inSecond, const std::string &kind) {
+    for (const auto &box : cuts) {
+      if (emptyRegion(toRegion({box}) - first))
+        inFirst.push_back(box);
+      else if (emptyRegion(toRegion({box}) - second))
+        inSecond.push_back(box);
+      else
+        conflict(kind + " cut", "both n and p " + kind, toRegion({box}));
+    }
+  };
   std::vector<Box> ndiffc, pdiffc, psubdiffcont, nsubdiffcont;
-  for (const auto &box : diffCuts) {
-    if (emptyRegion(toRegion({box}) - diffN))
-      ndiffc.push_back(box);
-    else if (emptyRegion(toRegion({box}) - diffP))
-      pdiffc.push_back(box);
-    else
-      conflict("diff cut", "both n and p diff", toRegion({box}));
-  }
-  for (const auto &box : tapCuts) {
-    if (emptyRegion(toRegion({box}) - tapP))
-      psubdiffcont.push_back(box);
-    else if (emptyRegion(toRegion({box}) - tapN))
-      nsubdiffcont.push_back(box);
-    else
-      conflict("tap cut", "both n and p tap", toRegion({box}));
-  }
+  splitByDoping(diffCuts, diffN, diffP, ndiffc, pdiffc, "diff");
+  splitByDoping(tapCuts, tapP, tapN, psubdiffcont, nsubdiffcont, "tap");
   std::sort(ndiffc.begin(), ndiffc.end());
   std::sort(pdiffc.begin(), pdiffc.end());
   std::sort(psubdiffcont.begin(), psubdiffcont.end());
