@@ -10,6 +10,7 @@
 #include "compact/connectivity.hpp"
 #include "compact/constraint_graph.hpp"
 #include "compact/contact_fill.hpp"
+#include "compact/layout_check.hpp"
 #include "compact/device_match.hpp"
 #include "compact/pair_sweep.hpp"
 #include "compact/polygon_rules.hpp"
@@ -19,6 +20,8 @@
 #include "rules/edge_contract.hpp"
 
 namespace kinrow {
+
+using namespace boost::polygon::operators;
 
 namespace {
 
@@ -231,9 +234,11 @@ void addTouchConstraints(Pass &pass, const std::vector<Shape> &shapes, const Rul
   }
 }
 
-// Width across each merged polygon: two tiles of one piece whose facing outer edges hold only material
-// between them keep that span at the layer's width, or at the drawn span where it is less, so no neck
-// forms where tiles of one polygon slide against each other.
+// Width across each merged polygon: where two tiles of one piece (or one tile) span the polygon from
+// outside to outside, with only material between, that span is at least the layer's width, so a
+// sliver or a narrow run drawn in the source grows, and no neck forms where tiles of one polygon slide
+// against each other. Where every part of the span has material beyond one of its ends, the span is
+// not a run across the polygon, and it keeps the drawn span where that is less than the width.
 void addPolygonWidths(Pass &pass, const std::vector<Shape> &shapes, const RuleTable &rules) {
   const Axis axis = pass.axis;
   std::map<int, std::vector<size_t>> pieces;
@@ -241,16 +246,29 @@ void addPolygonWidths(Pass &pass, const std::vector<Shape> &shapes, const RuleTa
     if (!isCut(shapes[index].rect.layer) && shapes[index].kind != Kind::Rail) pieces[shapes[index].piece].push_back(index);
 
   for (const auto &[piece, members] : pieces) {
-    if (members.size() < 2) continue;
     Region region;
     for (size_t index : members) region.insert(toGtl(shapes[index].rect.box));
     Coord width = rules.width(shapes[members.front()].rect.layer);
     auto strip = [&](Coord from, Coord until, Coord crossFrom, Coord crossUntil) {
       return axis == Axis::X ? Box{from, crossFrom, until, crossUntil} : Box{crossFrom, from, crossUntil, until};
     };
+    // Whether material lies beyond the span's ends all along its cross range.
+    auto closedBeyond = [&](const Box &before, const Box &after, Coord crossFrom, Coord crossUntil) {
+      std::vector<std::pair<Coord, Coord>> spans;
+      for (const Box &beyond : {before, after}) {
+        Region part;
+        part.insert(toGtl(beyond));
+        part &= region;
+        for (const Box &box : toBoxes(part)) spans.push_back({crossLow(box, axis), crossHigh(box, axis)});
+      }
+      std::sort(spans.begin(), spans.end());
+      Coord reach = crossFrom;
+      for (const auto &[from, until] : spans)
+        if (from <= reach) reach = std::max(reach, until);
+      return reach >= crossUntil;
+    };
     for (size_t left : members)
       for (size_t right : members) {
-        if (left == right) continue;
         const Box &a = shapes[left].rect.box;
         const Box &b = shapes[right].rect.box;
         Coord from = low(a, axis);
@@ -260,9 +278,11 @@ void addPolygonWidths(Pass &pass, const std::vector<Shape> &shapes, const RuleTa
         if (until <= from || crossUntil <= crossFrom) continue;
         if (until - from >= 4 * width) continue;
         if (!covered(region, strip(from, until, crossFrom, crossUntil))) continue;
-        if (covered(region, strip(from - kGrid, from, crossFrom, crossUntil))) continue;
-        if (covered(region, strip(until, until + kGrid, crossFrom, crossUntil))) continue;
-        pass.graph.atLeast(pass.nodes[left].first, pass.nodes[right].second, std::min(until - from, width),
+        Box before = strip(from - kGrid, from, crossFrom, crossUntil);
+        Box after = strip(until, until + kGrid, crossFrom, crossUntil);
+        if (covered(region, before) || covered(region, after)) continue;
+        Coord least = closedBeyond(before, after, crossFrom, crossUntil) ? std::min(until - from, width) : width;
+        pass.graph.atLeast(pass.nodes[left].first, pass.nodes[right].second, least,
                            std::string(layerName(shapes[left].rect.layer)) + " width across its polygon");
       }
 
@@ -444,20 +464,32 @@ void checkConvention(const Cell &cell, const Template &row) {
   bool nmos = false, pmos = false;
   for (const auto &device : cell.devices) {
     if (!device.verticalGate)
-      inputError(720, "device " + device.model + " at " + formatBox(device.gate) +
+      inputError(720, placeOf(cell, device.line) + "device " + device.model + " at " + formatBox(device.gate) +
                           " has a horizontal gate; every gate must run along y");
     const Band &band = device.type == Doping::N ? row.nmosDiff : row.pmosDiff;
     if (device.gate.y0 < band.low || device.gate.y1 > band.high)
-      inputError(721, "device " + device.model + " at " + formatBox(device.gate) + " leaves the " +
+      inputError(721, placeOf(cell, device.line) + "device " + device.model + " at " + formatBox(device.gate) + " leaves the " +
                           (device.type == Doping::N ? "nMOS" : "pMOS") + " band of " + row.name);
     bool inWell = device.gate.y0 >= row.nwell.low;
     bool crosses = device.gate.y0 < row.nwell.low && device.gate.y1 > row.nwell.low;
     if (crosses || inWell != (device.type == Doping::P))
-      inputError(722, "device " + device.model + " at " + formatBox(device.gate) + " crosses or sits on the wrong side of the n-well edge");
+      inputError(722, placeOf(cell, device.line) + "device " + device.model + " at " + formatBox(device.gate) + " crosses or sits on the wrong side of the n-well edge");
     (device.type == Doping::N ? nmos : pmos) = true;
   }
   (void)nmos;
   (void)pmos;
+  // Diffusion and taps of one type stay in their own row: n below the n-well edge, p above it.
+  for (const auto &rect : cell.rects) {
+    if (rect.layer != Layer::Diff && rect.layer != Layer::Tap) continue;
+    const bool inWell = rect.box.y0 >= row.nwell.low;
+    const bool outWell = rect.box.y1 <= row.nwell.low;
+    const bool wantWell = (rect.layer == Layer::Diff) == (rect.doping == Doping::P);
+    if (wantWell ? inWell : outWell) continue;
+    std::string kind = std::string(rect.doping == Doping::N ? "n" : "p") + (rect.layer == Layer::Diff ? " diffusion" : " tap");
+    inputError(725, placeOf(cell, rect.line) + kind + " " + formatBox(rect.box) + " lies in the " +
+                        (wantWell ? "nMOS row, below" : "pMOS row, above") + " the n-well edge at " +
+                        formatUm(row.nwell.low) + " um of " + row.name);
+  }
   if (cell.outline.empty()) inputError(723, "the cell has no outline (FIXED_BBOX)");
   if (cell.outline.y0 != 0 || cell.outline.y1 != row.rowHeight || cell.outline.x0 != 0)
     inputError(724, "the outline " + formatBox(cell.outline) + " is not a row of " + row.name);
@@ -516,6 +548,7 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
     }
   }
   checkPass(start, shapes, Axis::X);
+  checkLayout(shapes, context, "the x pass", Axis::X);
   result.constraintsX = across.constraints;
 
   // Y PASS
@@ -531,10 +564,12 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
     if (!changed) break;
     if (round == 3) infeasibleError(804, "an area rule still fails after widening");
   }
+  checkLayout(shapes, context, "the y pass");
   result.constraintsY = up.constraints;
 
   // CONTACT FILL
   FillOutcome fill = fillContacts(shapes, to, rules, width);
+  checkLayout(shapes, context, "the contact fill");
 
   // OUTPUT CELL
   Cell &cell = result.cell;

@@ -260,7 +260,7 @@ std::vector<DeviceTarget> Matcher::run() {
 
   if (!search(0)) {
     const Device &device = cell_.devices.at(std::max(deepestDevice_, 0));
-    inputError(711, "layout device " + device.model + " at " + formatBox(device.gate) + " (gate " +
+    inputError(711, placeOf(cell_, device.line) + "layout device " + device.model + " at " + formatBox(device.gate) + " (gate " +
                         layoutNetName(device.gateNet) + ", " + layoutNetName(device.sourceNet) + ", " +
                         layoutNetName(device.drainNet) + ") matches no device of " + target_.name +
                         " that fits the rest of the circuit");

@@ -172,6 +172,11 @@ std::string formatBox(const Box &box) {
   return "(" + formatUm(box.x0) + " " + formatUm(box.y0) + ") (" + formatUm(box.x1) + " " + formatUm(box.y1) + ")";
 }
 
+std::string placeOf(const Cell &cell, int line) {
+  if (cell.file.empty() || line <= 0) return "";
+  return cell.file + ":" + std::to_string(line) + ": ";
+}
+
 // ERRORS
 std::string Error::tagged() const {
   char tag[16];

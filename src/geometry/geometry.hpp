@@ -94,6 +94,7 @@ struct Rect {
   Role role = Role::Plain;
   int device = -1;  // index into Cell::devices for Role::Gate
   int net = -1;     // index into Cell::nets, -1 until connectivity has run
+  int line = 0;     // the source line it was read from, 0 for a made shape
 };
 
 // A port or a plain label. Text on li1 or met1 names the net below it.
@@ -119,10 +120,12 @@ struct Device {
   int sourceNet = -1;
   int drainNet = -1;
   int bulkNet = -1;
+  int line = 0;  // the source line of its channel, 0 for a made device
 };
 
 struct Cell {
   std::string name;
+  std::string file;  // the file it was read from, empty for a made cell
   Box outline;  // FIXED_BBOX, the abutment box
   std::vector<Rect> rects;
   std::vector<Label> labels;
@@ -133,15 +136,12 @@ struct Cell {
   std::vector<const Rect *> onLayer(Layer layer) const;
 };
 
-// Where a shape came from in the input, for error messages.
-struct SourcePlace {
-  std::string file;
-  int line = 0;
-};
-
 // Every pair of boxes that share a point, corners included, found by a sweep along x. Each pair is
 // listed once with the lower index first.
 std::vector<std::pair<int, int>> meetingPairs(const std::vector<Box> &boxes);
+
+// "file:line: " for a shape read from a file, "" for a made one.
+std::string placeOf(const Cell &cell, int line);
 
 std::string formatUm(Coord value);      // 1234 -> "1.234"
 std::string formatBox(const Box &box);  // "(0.000 0.000) (0.460 4.080)"

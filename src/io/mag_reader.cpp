@@ -177,6 +177,8 @@ class MagReader {
   void addContacts(const MagicType &type);
   void addDevices();
   void orientDevice(Device &device, int line) const;
+  void checkEndcaps(const Device &device, const MagicType &type) const;
+  void checkOverlaps() const;
 
   std::string path_;
   int line_ = 0;
@@ -365,6 +367,7 @@ void MagReader::addPaint(const MagicType &type) {
     rect.layer = type.layer;
     rect.box = tile.box;
     rect.doping = type.doping;
+    rect.line = tile.line;
     cell_.rects.push_back(rect);
   }
 }
@@ -385,11 +388,13 @@ void MagReader::addContacts(const MagicType &type) {
     lower.layer = type.lower;
     lower.box = region.box;
     lower.doping = type.doping;
+    lower.line = region.line;
     cell_.rects.push_back(lower);
 
     Rect upper;
     upper.layer = type.upper;
     upper.box = region.box;
+    upper.line = region.line;
     cell_.rects.push_back(upper);
 
     for (Coord y : rows)
@@ -398,6 +403,7 @@ void MagReader::addContacts(const MagicType &type) {
         cut.layer = type.layer;
         cut.box = {x, y, x + kCutSize, y + kCutSize};
         cut.role = type.role;
+        cut.line = region.line;
         cell_.rects.push_back(cut);
       }
   }
@@ -428,7 +434,9 @@ void MagReader::addDevices() {
     device.model = channel.type->model;
     device.type = channel.type->doping;
     device.gate = channel.region.box;
+    device.line = channel.region.line;
     orientDevice(device, channel.region.line);
+    checkEndcaps(device, *channel.type);
     cell_.devices.push_back(device);
 
     Rect diff;
@@ -437,6 +445,7 @@ void MagReader::addDevices() {
     diff.doping = device.type;
     diff.role = Role::Gate;
     diff.device = index;
+    diff.line = channel.region.line;
     cell_.rects.push_back(diff);
 
     Rect poly = diff;
@@ -464,11 +473,102 @@ void MagReader::orientDevice(Device &device, int line) const {
   if (sideways == endways)
     failAt(215, line,
            device.model + " channel " + formatBox(gate) +
-               (sideways ? " has diff on all four sides" : " has no source or drain diff beside it"));
+               (sideways ? " has diff on all four sides: its gate poly stops inside the diffusion"
+                         : " has no source or drain diff beside it"));
 
   device.verticalGate = sideways;
   device.width = sideways ? gate.height() : gate.width();
   device.length = sideways ? gate.width() : gate.height();
+}
+
+// ENDCAPS
+// Poly must run on past both ends of a channel. A gate that stops at the diffusion edge has no endcap,
+// and the compactor cannot grow one that was never drawn.
+void MagReader::checkEndcaps(const Device &device, const MagicType &type) const {
+  const Box &gate = device.gate;
+  std::vector<Box> poly;
+  for (const auto &[tileType, tiles] : tiles_)
+    if (tileType->layer == Layer::Poly || (tileType->kind == TypeKind::Contact && tileType->lower == Layer::Poly))
+      for (const auto &tile : tiles) poly.push_back(tile.box);
+  // along the gate: y ends for a vertical gate, x ends for a horizontal one
+  const bool vertical = device.verticalGate;
+  const Coord from = vertical ? gate.x0 : gate.y0;
+  const Coord until = vertical ? gate.x1 : gate.y1;
+  for (int side = 0; side < 2; ++side) {
+    const Coord edge = vertical ? (side ? gate.y1 : gate.y0) : (side ? gate.x1 : gate.x0);
+    std::vector<std::pair<Coord, Coord>> spans;
+    for (const auto &box : poly) {
+      const Coord low = vertical ? box.y0 : box.x0;
+      const Coord high = vertical ? box.y1 : box.x1;
+      const bool beside = side ? (low <= edge && high > edge) : (low < edge && high >= edge);
+      if (!beside) continue;
+      spans.push_back({std::max(from, vertical ? box.x0 : box.y0), std::min(until, vertical ? box.x1 : box.y1)});
+    }
+    std::sort(spans.begin(), spans.end());
+    Coord reach = from;
+    for (const auto &[low, high] : spans)
+      if (low <= reach) reach = std::max(reach, high);
+    if (reach < until)
+      failAt(219, device.line,
+             primaryName(type) + " channel " + formatBox(gate) + " has no poly past its " +
+                 (vertical ? (side ? "top" : "bottom") : (side ? "right" : "left")) +
+                 " end: the gate stops at the diffusion edge without an endcap");
+  }
+}
+
+// OVERLAPS
+// Magic keeps one type per place on its active plane, and a file it wrote never holds two overlapping
+// tiles there. Overlapping tiles of two materials (poly over diffusion or a diffusion contact, n over p
+// diffusion) would be painted into a type that this reader does not see, so they are refused.
+std::string activeMaterial(const MagicType &type) {
+  if (type.kind == TypeKind::Device) return primaryName(type);
+  const Layer layer = type.kind == TypeKind::Contact ? type.lower : type.layer;
+  switch (layer) {
+    case Layer::Diff:
+      return type.doping == Doping::N ? "n diffusion" : "p diffusion";
+    case Layer::Tap:
+      return type.doping == Doping::N ? "n tap" : "p tap";
+    case Layer::Poly:
+      return "poly";
+    default:
+      return "";
+  }
+}
+
+void MagReader::checkOverlaps() const {
+  struct Placed {
+    const Tile *tile;
+    const MagicType *type;
+    std::string material;
+  };
+  std::vector<Placed> active;
+  for (const auto &[type, tiles] : tiles_) {
+    std::string material = activeMaterial(*type);
+    if (material.empty()) continue;
+    for (const auto &tile : tiles) active.push_back({&tile, type, material});
+  }
+  std::sort(active.begin(), active.end(),
+            [](const Placed &first, const Placed &second) { return first.tile->line < second.tile->line; });
+  // The pair whose later tile comes first in the file is named.
+  const Placed *earlier = nullptr;
+  const Placed *later = nullptr;
+  for (size_t first = 0; first < active.size(); ++first)
+    for (size_t second = first + 1; second < active.size(); ++second) {
+      const Placed &a = active[first];
+      const Placed &b = active[second];
+      if (a.material == b.material || !a.tile->box.overlaps(b.tile->box)) continue;
+      if (later && later->tile->line <= b.tile->line) continue;
+      earlier = &a;
+      later = &b;
+    }
+  if (later) {
+    const Placed &a = *earlier;
+    const Placed &b = *later;
+    failAt(218, b.tile->line,
+             primaryName(*b.type) + " " + formatBox(b.tile->box) + " overlaps " + primaryName(*a.type) + " " +
+                 formatBox(a.tile->box) + " of line " + std::to_string(a.tile->line) +
+                 "; Magic would paint them into one type, which kinrow does not read");
+  }
 }
 
 // FILE
@@ -506,6 +606,8 @@ Cell MagReader::read() {
   if (!outlineSet_) fail(211, "no FIXED_BBOX property");
 
   cell_.name = std::filesystem::path(path_).stem().string();
+  cell_.file = path_;
+  checkOverlaps();
   for (const auto &type : kTypes)
     if (type.kind == TypeKind::Paint) addPaint(type);
   for (const auto &type : kTypes)

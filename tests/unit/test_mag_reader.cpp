@@ -266,5 +266,59 @@ TEST(MagReader, AStyleCaseWithAGarbledRectNamesItsLine) {
   expectInputError(path, 207, "kr272__garbled.mag:" + std::to_string(target + 1) + ": coordinate '1x7'");
 }
 
+// SOURCES THE CONSTRAINTS CANNOT REPRESENT
+std::string mutant(const std::string &name) {
+  return std::string(KINROW_SOURCE_DIR) + "/tests/cases/mutants/" + name;
+}
+
+TEST(MagReader, PolyOverADiffusionContactIsRefusedNamingBothLines) {
+  expectInputError(mutant("kr272__poly_on_contacts.mag"), 218,
+                   "kr272__poly_on_contacts.mag:63: poly (0.550 0.615) (0.720 0.785) overlaps ndiffc");
+  expectInputError(mutant("kr272__poly_on_contacts.mag"), 218, "of line 51");
+}
+
+TEST(MagReader, PolyOverDiffusionBesideAGateIsRefused) {
+  expectInputError(mutant("kr272__gate_stub.mag"), 218, "kr272__gate_stub.mag:63: poly");
+}
+
+TEST(MagReader, NDiffusionOverPDiffusionIsRefused) {
+  expectInputError(mutant("kr272__ndiff_in_prow.mag"), 218, "pdiff (0.490 1.585) (0.550 1.755) overlaps ndiff");
+}
+
+std::vector<std::string> inverterLines() {
+  std::ifstream stream(std::string(KINROW_SOURCE_DIR) + "/cells/kr272/kr272__inv_1.mag");
+  std::vector<std::string> lines;
+  std::string line;
+  while (std::getline(stream, line)) lines.push_back(line);
+  return lines;
+}
+
+TEST(MagReader, OverlapsOfOneMaterialAreRead) {
+  // ndiff drawn again over an ndiffc of the inverter, which Magic keeps as the contact
+  std::vector<std::string> lines;
+  for (const auto &line : inverterLines()) {
+    lines.push_back(line);
+    if (line == "<< ndiff >>") lines.push_back("rect 110 123 144 157");
+  }
+  EXPECT_NO_THROW(readMag(writeLines("kr272__ndiff_on_ndiffc.mag", lines)));
+}
+
+TEST(MagReader, AGateWithoutAnEndcapIsRefused) {
+  expectInputError(mutant("kr272__no_endcap.mag"), 219,
+                   "kr272__no_endcap.mag:13: scpmoshvt channel (0.775 1.545) (0.925 2.485) has no poly past its top end");
+  // the nMOS endcap below the gate goes instead
+  std::vector<std::string> bottom;
+  for (const auto &line : inverterLines())
+    if (line != "rect 155 21 185 47") bottom.push_back(line);
+  expectInputError(writeLines("kr272__no_bottom_endcap.mag", bottom), 219, "has no poly past its bottom end");
+}
+
+TEST(MagReader, RectsKeepTheLineTheyWereReadFrom) {
+  const Cell cell = readMag(magCase("nmos.mag"));
+  EXPECT_EQ(cell.file, magCase("nmos.mag"));
+  for (const auto &rect : cell.rects) EXPECT_GT(rect.line, 0);
+  for (const auto &device : cell.devices) EXPECT_GT(device.line, 0);
+}
+
 }  // namespace
 }  // namespace kinrow

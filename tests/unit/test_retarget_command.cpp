@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -23,12 +24,12 @@ fs::path scratch(const std::string &name) {
   return folder;
 }
 
-Outcome retarget(const std::string &source, const std::string &target, const fs::path &output) {
+Outcome retarget(const std::string &source, const std::string &target, const fs::path &output,
+                 const std::string &schematic = kRoot + "/views/kr408/spice/kr408__inv_1.spice") {
   fs::path errors = output.string() + ".stderr";
   std::string command = std::string(KINROW_BINARY) + " retarget --source " + source + " --cell kr408__inv_1" +
-                        " --from " + kRoot + "/templates/kr272.toml --to " + target + " --schematic " + kRoot +
-                        "/views/kr408/spice/kr408__inv_1.spice -o " + output.string() + " >/dev/null 2>" +
-                        errors.string();
+                        " --from " + kRoot + "/templates/kr272.toml --to " + target + " --schematic " + schematic +
+                        " -o " + output.string() + " >/dev/null 2>" + errors.string();
   int status = std::system(command.c_str());
   Outcome outcome;
   outcome.exitCode = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
@@ -84,6 +85,80 @@ TEST(RetargetCommand, InfeasibleRowExitsTwoNamingTheRulesAndWritesNothing) {
   EXPECT_NE(outcome.errors.find("diff/tap.9"), std::string::npos) << outcome.errors;
   EXPECT_NE(outcome.errors.find("gate width of XMN"), std::string::npos) << outcome.errors;
   EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+}
+
+// TARGET SCHEMATIC
+TEST(RetargetCommand, AMissingTargetSchematicExitsOne) {
+  fs::path output = scratch("no_schematic");
+  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag", kRoot + "/templates/kr408.toml", output,
+                             kRoot + "/tests/cases/reader/absent.spice");
+  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("absent.spice"), std::string::npos) << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+}
+
+TEST(RetargetCommand, AGarbledTargetSchematicExitsOne) {
+  fs::path output = scratch("garbled_schematic");
+  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag", kRoot + "/templates/kr408.toml", output,
+                             kRoot + "/tests/cases/mutants/garbled_target.spice");
+  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("garbled_target.spice:4"), std::string::npos) << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+}
+
+TEST(RetargetCommand, ATargetSchematicWithoutTheCellExitsOne) {
+  fs::path output = scratch("other_cell");
+  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag", kRoot + "/templates/kr408.toml", output,
+                             kRoot + "/tests/cases/mutants/kr272__no_endcap.spice");
+  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+}
+
+// SOURCES OUTSIDE THE CONSTRAINTS
+TEST(RetargetCommand, NDiffusionInThePmosRowExitsOneNamingItsLine) {
+  fs::path output = scratch("ndiff_row");
+  Outcome outcome = retarget(kRoot + "/tests/cases/mutants/ndiff_alone_in_prow.mag", kRoot + "/templates/kr408.toml",
+                             output);
+  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("KR-0725"), std::string::npos) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("ndiff_alone_in_prow.mag:15: n diffusion"), std::string::npos) << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+}
+
+TEST(RetargetCommand, ALiNeckInTheSourceStopsWithExitTwoNamingIt) {
+  fs::path output = scratch("li_neck");
+  Outcome outcome = retarget(kRoot + "/tests/cases/mutants/kr272__li_neck.mag", kRoot + "/templates/kr408.toml", output);
+  EXPECT_EQ(outcome.exitCode, 2) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("li1 is narrower than li.1"), std::string::npos) << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+}
+
+// A lone met1 sliver 0.055 um wide is grown to m1.1 and to the m1.6 area.
+TEST(RetargetCommand, AMet1SliverGrowsToItsWidthAndArea) {
+  fs::path output = scratch("sliver");
+  Outcome outcome = retarget(kRoot + "/tests/cases/mutants/kr272__met1_sliver.mag", kRoot + "/templates/kr408.toml",
+                             output);
+  ASSERT_EQ(outcome.exitCode, 0) << outcome.errors;
+  std::ifstream stream(output / "kr408__inv_1.mag");
+  std::string line;
+  bool inMetal = false;
+  int slivers = 0;
+  while (std::getline(stream, line)) {
+    if (line.rfind("<< ", 0) == 0) inMetal = line == "<< metal1 >>";
+    long x0, y0, x1, y1;
+    if (!inMetal || std::sscanf(line.c_str(), "rect %ld %ld %ld %ld", &x0, &y0, &x1, &y1) != 4) continue;
+    if (y1 <= 48 || y0 >= 768) continue;  // the rails
+    ++slivers;
+    EXPECT_GE(5 * (x1 - x0), 140) << line;
+    EXPECT_GE(25 * (x1 - x0) * (y1 - y0), 83000) << line;
+  }
+  EXPECT_EQ(slivers, 1);
   fs::remove_all(output);
 }
 

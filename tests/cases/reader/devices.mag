@@ -18,6 +18,10 @@ rect 270 0 310 100
 << p >>
 rect -26 40 0 70
 rect 120 40 146 70
+rect 240 -26 270 0
+rect 240 100 270 126
+rect 440 -26 470 0
+rect 440 84 470 110
 << ptapc >>
 rect 560 0 594 34
 << ntap >>

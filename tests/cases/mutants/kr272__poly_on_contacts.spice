@@ -1,0 +1,4 @@
+.subckt kr272__poly_on_contacts A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.94 l=0.15
+.ends

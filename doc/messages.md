@@ -32,9 +32,11 @@ constraint system that cannot hold, or of a pass that changes the nets, exit 2.
 | KR-0212 | Touching tiles of one contact type do not merge into a rectangle. |
 | KR-0213 | A contact region is smaller than one 0.17 um cut. |
 | KR-0214 | Touching tiles of one device type do not merge into a rectangular channel. |
-| KR-0215 | A channel has no source or drain diff beside it, or has diff on all four sides. |
+| KR-0215 | A channel has no source or drain diff beside it, or has diff on all four sides (its gate poly stops inside the diffusion). |
 | KR-0216 | A .mag label is on a Magic type that kinrow does not map to a layer. |
 | KR-0217 | The .mag places a subcell ("use"); only flat cells are read. |
+| KR-0218 | Two tiles of different materials overlap on Magic's active plane (poly over diffusion or over a diffusion contact, n over p diffusion, a tap over diffusion); Magic would paint them into one type, which kinrow does not read. Both lines are named. |
+| KR-0219 | A channel has no poly past one of its ends: the gate stops at the diffusion edge without an endcap. |
 | KR-0301 | A GDS or .mag output file cannot be opened or written. |
 | KR-0302 | A shape, label or the outline to be written to .mag lies off the 5 nm grid. |
 | KR-0303 | A licon cut is marked as neither a diff, tap nor poly cut. |
@@ -82,6 +84,7 @@ constraint system that cannot hold, or of a pass that changes the nets, exit 2.
 | KR-0722 | A source device crosses the n-well edge or sits on the wrong side of it. |
 | KR-0723 | The source cell has no outline (FIXED_BBOX). |
 | KR-0724 | The source outline is not a row of the source template. |
+| KR-0725 | A source diffusion or tap lies in the other type's row: n diffusion or p tap above the n-well edge, p diffusion or n tap below it. |
 | KR-0730 | The source cell lacks a supply or body port (VGND, VPWR, VPB, VNB) to carry over. |
 | KR-0731 | The report cannot be written. |
 | KR-0801 | The constraints of a pass cannot all hold; the rules on the positive cycle are named. Exit 2. |
@@ -90,6 +93,9 @@ constraint system that cannot hold, or of a pass that changes the nets, exit 2.
 | KR-0804 | An area rule (li.6, m1.6) still fails after the y pass widened the shape. Exit 2. |
 | KR-0805 | A device was drawn at a size other than the target schematic's. Exit 2. |
 | KR-0806 | The contact fill joined or split nets; the shape is named. Exit 2. |
+| KR-0807 | After a pass or the contact fill, the devices recognised again from poly over diffusion differ from the targets: a channel that no gate made (a device the schematic does not hold), two devices in one channel, a channel that grew past its gate, a device whose gate no longer crosses its diffusion, or a device at another width or length. The device and its shapes are named. Exit 2. |
+| KR-0808 | After a pass or the contact fill, a merged polygon of diff, tap, poly, li1 or met1 is narrower than its layer's width rule (Magic's width rule, Euclidean at corners); the edge, the missing area and the shapes are named. Exit 2. |
+| KR-0809 | After the y pass or the contact fill, a merged li1 or met1 polygon is smaller than its area rule. Exit 2. |
 | KR-0900 | A tap or fill cell was asked for with fewer than one site. |
 | KR-0901 | The template's site is too narrow for the rail mcons (ct.2) or for a tap kept half of difftap.3 from both edges. |
 | KR-0902 | The template's li1 or met1 rail is too thin to hold a rail mcon with its enclosure (ct.4, m1.4). |
