@@ -93,10 +93,12 @@ test:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# Source cells drawn in the kit's style, each retargeted and judged by signoff. A case that fails stays
-# in and is listed in signoff/pending.
+# Source cells drawn in the kit's style, each retargeted and judged by signoff, and the fixed list of
+# inverter mutants, each giving its stated exit or a repaired layout that signoff judges with the style
+# cases. A case that fails stays in and is listed in signoff/pending.
 styles: library
 	scripts/styles.sh $(TOOL)
+	scripts/mutant_cases.sh $(TOOL)
 	signoff run signoff/styles_kr272.toml --only drc,lvs,original
 	signoff run signoff/styles.toml --only drc,lvs,original
 
