@@ -9,6 +9,9 @@ ROW_CELLS := tap_1 fill_1 fill_2
 
 TOOL := build/tool/kinrow
 STEP := scripts/step.sh
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+SEED ?= 7
+COUNT ?= 600
 
 TARGET_SPICE := $(CELLS:%=build/views/$(TARGET_ROW)/spice/$(TARGET_ROW)__%.spice)
 RETARGET_GDS := $(CELLS:%=build/$(TARGET_ROW)/gds/$(TARGET_ROW)__%.gds)
@@ -17,7 +20,7 @@ TARGET_LEF := $(CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef) \
               $(ROW_CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef)
 SOURCE_LEF := $(CELLS:%=build/$(SOURCE_ROW)/lef/$(SOURCE_ROW)__%.lef)
 
-.PHONY: all tool library retarget views test unit xor signoff styles bench clean
+.PHONY: all tool library retarget views test unit xor signoff styles bench mutants clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -102,6 +105,11 @@ styles: library
 
 bench: library
 	scripts/bench.sh $(TOOL) $(SOURCE_ROW) $(TARGET_ROW) $(CELLS)
+
+# Random edits of the inverter's source, each retargeted, with signoff's drc and lvs on every accepted
+# output. The count of failing outputs is a score, not a gate, so make test leaves it out.
+mutants: library
+	$(PYTHON) scripts/mutants.py --tool $(TOOL) --seed $(SEED) --count $(COUNT) --jobs $(JOBS)
 
 clean:
 	rm -rf build

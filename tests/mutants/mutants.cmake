@@ -1,0 +1,5 @@
+# MUTANT SCORE SCRIPT
+add_test(NAME mutants_script
+  COMMAND sh -c "exec \"\${PYTHON_EXE:-python3}\" tests/mutants/test_mutants.py"
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+set_tests_properties(mutants_script PROPERTIES TIMEOUT 60)

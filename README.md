@@ -21,6 +21,13 @@ retarget time of every cell, of the whole library and of every style case with i
 count. `make views` copies the rebuilt LEF and target schematics over the committed ones in
 views/kr408/.
 
+`make mutants SEED=7 COUNT=600` draws COUNT random edits of cells/kr272/kr272__inv_1.mag, each of
+one to three body lines deleted, duplicated, garbled or cut off. Every distinct source is retargeted
+as a cell of its own, and one signoff run judges drc and lvs on every output that kinrow accepted.
+The target prints how many sources kinrow accepted, refused (exit 1 or 2) or crashed on, and each
+accepted output that fails, and writes the same to build/mutants/score.md. The count is a score and
+not a gate, so `make test` leaves it out, but the target fails when the score cannot be computed.
+
 The project also needs these tools, which it does not install: Magic, netgen, KLayout, ngspice,
 OpenROAD, the sky130A kit under `$PDK_ROOT`, and `signoff`. Sign-off is the `signoff` command on
 the machine (`signoff help`), configured by signoff/kr408.toml and signoff/kr272.toml. Only a
@@ -105,5 +112,5 @@ cells abut in any flip. A pin is a 0.17 um li1 square labelled as a port.
 | cells/kr408/ | schematics of the tap and fill cells |
 | views/kr408/ | committed LEF and target schematics, generated and held equal to the rebuilt ones |
 | signoff/ | signoff configurations, the locked limits and the pending list |
-| tests/ | unit tests, test cases, fixtures, the XOR check and the planted faults |
+| tests/ | unit tests, test cases, fixtures, the XOR check, the mutant score's tests and the planted faults |
 | doc/ | design review, messages, results |
