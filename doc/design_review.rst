@@ -32,8 +32,8 @@ says so and the case stands in signoff/pending.
      - blocker
      - One ngspice process per cell and corner with ``.control`` loops, scalar setup and hold,
        studies only under signoff, injection at tt only.
-     - Step times printed by ``make test``. Characterisation is not built yet, so its budget is
-       not measured.
+     - Wall and CPU time of every step, printed by ``make test``. Characterisation is not built
+       yet, so its budget is not measured.
    * - R3
      - The CE3-on-X1 fault leaves every single upset tolerated and keeps <N1, N2>, so the asserted
        tables are the same as for the clean cell.

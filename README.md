@@ -21,6 +21,10 @@ retarget time of every cell, of the whole library and of every style case with i
 count. `make views` copies the rebuilt LEF and target schematics over the committed ones in
 views/kr408/.
 
+Every step of `make test` ends with a line that gives its wall time and its CPU time (user and
+system, with all the processes it waited for). For a parallel step, the CPU time over two is about
+what the step takes on 2 cores.
+
 The project also needs these tools, which it does not install: Magic, netgen, KLayout, ngspice,
 OpenROAD, the sky130A kit under `$PDK_ROOT`, and `signoff`. Sign-off is the `signoff` command on
 the machine (`signoff help`), configured by signoff/kr408.toml and signoff/kr272.toml. Only a
