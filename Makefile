@@ -2,6 +2,10 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 JOBS ?= $(shell nproc)
 
+# ccache hashes paths below the project root as relative ones, so a copy of the project in another
+# folder (signoff's fault runs) reuses the objects compiled here.
+export CCACHE_BASEDIR := $(CURDIR)
+
 SOURCE_ROW := kr272
 TARGET_ROW := kr408
 CELLS := inv_1

@@ -15,7 +15,7 @@ make        # builds kinrow and the kr408 library (layouts, LEF, target schemati
 make test   # unit tests, a rebuild from source, the .mag/GDS XOR, both signoff runs and the style cases
 ```
 
-`.ci/run` installs the Debian packages that the build uses (cmake, g++, libboost-graph-dev,
+`.ci/run` installs the Debian packages that the build uses (cmake, g++, ccache, libboost-graph-dev,
 libtomlplusplus-dev, libcli11-dev, libgtest-dev) and calls `make test`. `make bench` prints the
 retarget time of every cell, of the whole library and of every style case with its constraint
 count. `make views` copies the rebuilt LEF and target schematics over the committed ones in
@@ -24,6 +24,15 @@ views/kr408/.
 Every step of `make test` ends with a line that gives its wall time and its CPU time (user and
 system, with all the processes it waited for). For a parallel step, the CPU time over two is about
 what the step takes on 2 cores.
+
+The tool is compiled through ccache when ccache is installed. The cache stays in ccache's usual
+place outside the project (`$HOME/.cache/ccache`, unless `CCACHE_DIR` or ccache's configuration
+names another), and the Makefile sets `CCACHE_BASEDIR` to the project's root, so that paths are
+hashed relative to it. The unit tests name their files relative to the root for the same reason.
+A copy of the project in another folder therefore finds its objects in the cache. The signoff
+command passes its environment, HOME included, to a fault's build, so the copy in which it plants
+the dropped-spacing fault compiles src/rules/sky130.cpp and takes the other 37 objects from the
+cache.
 
 The project also needs these tools, which it does not install: Magic, netgen, KLayout, ngspice,
 OpenROAD, the sky130A kit under `$PDK_ROOT`, and `signoff`. Sign-off is the `signoff` command on
