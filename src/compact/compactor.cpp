@@ -495,12 +495,30 @@ void checkConvention(const Cell &cell, const Template &row) {
     inputError(724, "the outline " + formatBox(cell.outline) + " is not a row of " + row.name);
 }
 
+void checkPorts(const Cell &cell, const Subckt &target) {
+  std::map<int, std::string> byIndex;
+  for (const auto &label : cell.labels)
+    if (label.port) byIndex[label.portIndex] = label.text;
+  std::vector<std::string> ports;
+  for (const auto &[index, text] : byIndex) ports.push_back(text);
+  if (ports == target.ports) return;
+  auto join = [](const std::vector<std::string> &names) {
+    std::string text;
+    for (const auto &name : names) text += (text.empty() ? "" : " ") + name;
+    return text;
+  };
+  inputError(726, cell.file + ": the ports in the order of their numbers (" + join(ports) + ") are not the pins of " +
+                      target.name + " (" + join(target.ports) + ")");
+}
+
 RetargetResult retargetCell(const Cell &source, const Template &from, const Template &to, const Subckt &target,
                             const RuleTable &rules) {
   checkEdgeContract(to, rules);
   Cell drawn = source;
   assignNets(drawn);
   checkConvention(drawn, from);
+
+  checkPorts(drawn, target);
 
   Context context;
   context.from = &from;

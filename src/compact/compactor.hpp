@@ -27,6 +27,10 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
 // can take, its left or lower edge no later than latestLow. Exits 2 when no track fits.
 Coord chooseTrack(Coord earliestLow, Coord latestLow, Coord offset, Coord pitch, const std::string &pin);
 
+// The source's port labels, in the order of their numbers, must be the target schematic's pins in
+// order, since the ports carry over to the output. Exits 1 with both lists.
+void checkPorts(const Cell &cell, const Subckt &target);
+
 // Checks the drawing convention of a source cell (nets assigned): one nMOS row and one pMOS row,
 // gates vertical, no device across the n-well edge. Exits 1 with the reason.
 void checkConvention(const Cell &cell, const Template &row);

@@ -127,8 +127,35 @@ std::vector<Channel> findChannels(const std::vector<Shape> &shapes) {
 
 namespace {
 
+// Source and drain diffusion along the whole of both sides of a channel, so that Magic extracts the
+// drawn width, diffusion past the gate by poly.7 and poly past the diffusion by poly.8.
+void checkSurroundings(const std::vector<Shape> &shapes, const Box &gate, bool vertical, const std::string &name,
+                       const std::string &stage, const RuleTable &rules) {
+  Region poly, diff;
+  for (const auto &shape : shapes) {
+    if (shape.rect.layer == Layer::Poly) poly.insert(toGtl(shape.rect.box));
+    if (shape.rect.layer == Layer::Diff) diff.insert(toGtl(shape.rect.box));
+  }
+  for (const auto *rule : rules.ofKind(RuleKind::Extension)) {
+    const bool diffPast = rule->a.layer == Layer::Diff;
+    const Region &region = diffPast ? diff : poly;
+    const Coord reach = rule->value;
+    // diffusion runs past the gate along the current, poly past the diffusion across it
+    const bool alongX = vertical == diffPast;
+    const Box sides[2] = {alongX ? Box{gate.x0 - reach, gate.y0, gate.x0, gate.y1} : Box{gate.x0, gate.y0 - reach, gate.x1, gate.y0},
+                          alongX ? Box{gate.x1, gate.y0, gate.x1 + reach, gate.y1} : Box{gate.x0, gate.y1, gate.x1, gate.y1 + reach}};
+    for (const Box &side : sides)
+      if (!covered(region, side))
+        infeasibleError(807, "after " + stage + ", device " + name + " lacks " + (diffPast ? "diffusion" : "poly") +
+                                 " within " + formatBox(side) + ", " + formatUm(reach) + " um past its " +
+                                 (diffPast ? "gate" : "diffusion") + " by " + rule->name + ": " +
+                                 shapesAt(shapes, side, {Layer::Poly, Layer::Diff}));
+  }
+}
+
 void checkDevices(const std::vector<Shape> &shapes, const Context &context, const std::string &stage,
                   std::optional<Axis> along) {
+  const RuleTable &rules = *context.rules;
   std::vector<int> found(context.targets.size(), 0);
   for (const auto &channel : findChannels(shapes)) {
     const std::string where = shapesAt(shapes, channel.box, {Layer::Poly, Layer::Diff});
@@ -158,6 +185,7 @@ void checkDevices(const std::vector<Shape> &shapes, const Context &context, cons
       infeasibleError(807, "after " + stage + ", device " + target.name + " is " + formatUm(width) + " x " +
                                formatUm(length) + " um, not its target " + formatUm(target.width) + " x " +
                                formatUm(target.length) + " um: " + where);
+    if (!along) checkSurroundings(shapes, channel.box, device.verticalGate, target.name, stage, rules);
     ++found[gate.rect.device];
   }
   for (size_t device = 0; device < found.size(); ++device)
@@ -201,12 +229,45 @@ void checkPolygons(const std::vector<Shape> &shapes, const RuleTable &rules, con
   }
 }
 
+// Every cut keeps its enclosure by each layer it joins: the Enclosure rules on every side, the
+// EnclosureAdjacent ones on both sides of one axis.
+void checkEnclosures(const std::vector<Shape> &shapes, const RuleTable &rules, const std::string &stage) {
+  std::map<Layer, Region> regions;
+  for (const auto &shape : shapes)
+    if (!isCut(shape.rect.layer)) regions[shape.rect.layer].insert(toGtl(shape.rect.box));
+  for (const auto &cut : shapes) {
+    if (cut.kind != Kind::Cut) continue;
+    const Box &box = cut.rect.box;
+    for (const auto &rule : rules.all()) {
+      if (rule.kind != RuleKind::Enclosure && rule.kind != RuleKind::EnclosureAdjacent) continue;
+      if (!rule.b.matches(cut.rect)) continue;
+      const Region &region = regions[rule.a.layer];
+      const Coord need = rule.value;
+      const bool sides[4] = {covered(region, {box.x0 - need, box.y0, box.x0, box.y1}),
+                             covered(region, {box.x1, box.y0, box.x1 + need, box.y1}),
+                             covered(region, {box.x0, box.y0 - need, box.x1, box.y0}),
+                             covered(region, {box.x0, box.y1, box.x1, box.y1 + need})};
+      const bool held = rule.kind == RuleKind::Enclosure ? sides[0] && sides[1] && sides[2] && sides[3]
+                                                         : (sides[0] && sides[1]) || (sides[2] && sides[3]);
+      if (held) continue;
+      const std::string name(layerName(rule.a.layer));
+      infeasibleError(810, "after " + stage + ", " + std::string(layerName(cut.rect.layer)) + " " + formatBox(box) +
+                               " is not enclosed by " + name + " by " + formatUm(need) + " um " +
+                               (rule.kind == RuleKind::Enclosure ? "on every side" : "on both sides of one axis") +
+                               " (" + rule.name + "): " + shapesAt(shapes, box.unite({box.x0 - need, box.y0 - need,
+                                                                                       box.x1 + need, box.y1 + need}),
+                                                                  {rule.a.layer}));
+    }
+  }
+}
+
 }  // namespace
 
 void checkLayout(const std::vector<Shape> &shapes, const Context &context, const std::string &stage,
                  std::optional<Axis> along) {
   checkDevices(shapes, context, stage, along);
   checkPolygons(shapes, *context.rules, stage, along);
+  if (!along) checkEnclosures(shapes, *context.rules, stage);
 }
 
 }  // namespace kinrow

@@ -178,10 +178,25 @@ std::vector<Shape> buildShapes(const Cell &cell, const Context &context) {
       pad.cut = cutIndex;
       pad.rect.layer = outer.first;
       pad.rect.doping = outer.second;
+      // With the channel, as Magic counts a gate's diffusion in licon.5c.
+      Region withGates = region;
+      if (outer.first == Layer::Diff) withGates += gates;
+      std::array<Coord, 4> measured{};
       for (int side = 0; side < 4; ++side) {
         // A side drawn at the larger enclosure keeps it, so licon.5c and the like hold on the same sides.
-        Coord measured = sideMargin(region, rect.box, side, wide);
-        pad.margin[side] = measured >= wide ? wide : base;
+        Coord own = sideMargin(region, rect.box, side, wide);
+        pad.margin[side] = own >= wide ? wide : base;
+        measured[side] = sideMargin(withGates, rect.box, side, wide);
+      }
+      // The larger enclosure must hold on both sides of one axis (Magic's directional surround: left
+      // and right, sides 0 and 1, or bottom and top, 2 and 3). Where the source held it on neither,
+      // the axis drawn nearer to it gets it.
+      const bool acrossHeld = measured[0] >= wide && measured[1] >= wide;
+      const bool upHeld = measured[2] >= wide && measured[3] >= wide;
+      if (!acrossHeld && !upHeld && wide > base) {
+        const int axis = std::min(measured[2], measured[3]) > std::min(measured[0], measured[1]) ? 2 : 0;
+        pad.margin[axis] = wide;
+        pad.margin[axis + 1] = wide;
       }
       pad.rect.box = {rect.box.x0 - pad.margin[0], rect.box.y0 - pad.margin[2], rect.box.x1 + pad.margin[1],
                       rect.box.y1 + pad.margin[3]};

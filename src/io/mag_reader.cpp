@@ -178,6 +178,7 @@ class MagReader {
   void addDevices();
   void orientDevice(Device &device, int line) const;
   void checkEndcaps(const Device &device, const MagicType &type) const;
+  void checkSides(const Device &device, const MagicType &type) const;
   void checkOverlaps() const;
 
   std::string path_;
@@ -298,6 +299,15 @@ void MagReader::readPort(const std::vector<std::string> &words) {
   if (next < words.size() && kPortShapes.count(words[next])) label.abutment = words[next++] == "abutment";
   if (next != words.size()) fail(206, "port word '" + words[next] + "' does not parse");
 
+  if (index < 1) fail(221, "port number " + words[1] + " of " + label.text + " is not a positive integer");
+  for (const auto &other : cell_.labels) {
+    if (!other.port) continue;
+    if (other.text == label.text && other.portIndex != index)
+      fail(221, "port " + label.text + " is numbered " + words[1] + " here and " +
+                    std::to_string(other.portIndex) + " on an earlier label");
+    if (other.text != label.text && other.portIndex == index)
+      fail(221, "port number " + words[1] + " is given to both " + other.text + " and " + label.text);
+  }
   label.port = true;
   label.portIndex = index;
   portLabel_ = -1;
@@ -437,6 +447,7 @@ void MagReader::addDevices() {
     device.line = channel.region.line;
     orientDevice(device, channel.region.line);
     checkEndcaps(device, *channel.type);
+    checkSides(device, *channel.type);
     cell_.devices.push_back(device);
 
     Rect diff;
@@ -513,6 +524,46 @@ void MagReader::checkEndcaps(const Device &device, const MagicType &type) const 
              primaryName(type) + " channel " + formatBox(gate) + " has no poly past its " +
                  (vertical ? (side ? "top" : "bottom") : (side ? "right" : "left")) +
                  " end: the gate stops at the diffusion edge without an endcap");
+  }
+}
+
+// SOURCE AND DRAIN
+// Magic takes a device's width from the length of channel edge that its source and drain share, so
+// diffusion must run along the whole of both sides of the channel for the drawn width to be the one
+// extracted.
+void MagReader::checkSides(const Device &device, const MagicType &type) const {
+  const Box &gate = device.gate;
+  std::vector<Box> diff;
+  for (const auto &[tileType, tiles] : tiles_) {
+    const Layer layer = tileType->kind == TypeKind::Contact ? tileType->lower : tileType->layer;
+    if (tileType->kind == TypeKind::Device || layer != Layer::Diff || tileType->doping != type.doping) continue;
+    for (const auto &tile : tiles) diff.push_back(tile.box);
+  }
+  const bool vertical = device.verticalGate;
+  const Coord from = vertical ? gate.y0 : gate.x0;
+  const Coord until = vertical ? gate.y1 : gate.x1;
+  for (int side = 0; side < 2; ++side) {
+    const Coord edge = vertical ? (side ? gate.x1 : gate.x0) : (side ? gate.y1 : gate.y0);
+    std::vector<std::pair<Coord, Coord>> spans;
+    for (const auto &box : diff) {
+      const Coord low = vertical ? box.x0 : box.y0;
+      const Coord high = vertical ? box.x1 : box.y1;
+      const bool beside = side ? (low <= edge && high > edge) : (low < edge && high >= edge);
+      if (beside) spans.push_back({std::max(from, vertical ? box.y0 : box.x0), std::min(until, vertical ? box.y1 : box.x1)});
+    }
+    std::sort(spans.begin(), spans.end());
+    Coord reach = from, covered = 0;
+    for (const auto &[low, high] : spans) {
+      if (high <= reach) continue;
+      covered += high - std::max(low, reach);
+      reach = high;
+    }
+    if (covered < until - from)
+      failAt(220, device.line,
+             primaryName(type) + " channel " + formatBox(gate) + " has diffusion along " + formatUm(covered) +
+                 " um of its " + formatUm(until - from) + " um " +
+                 (vertical ? (side ? "right" : "left") : (side ? "top" : "bottom")) +
+                 " side, so Magic would extract another width");
   }
 }
 

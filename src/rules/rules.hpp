@@ -20,7 +20,7 @@ enum class RuleKind {
   Width,      // a: least width of a shape
   Spacing,    // a to b: least gap between shapes that do not touch
   Enclosure,  // a encloses b by at least value on every side
-  EnclosureAdjacent,  // a encloses b by at least value on one of two adjacent sides
+  EnclosureAdjacent,  // a encloses b by value on both sides of one axis: of any two adjacent sides one holds it (licon.5c)
   Extension,  // a extends past b by at least value where a crosses b (poly.7, poly.8)
   Area,       // a: least area, value in square nanometres
   Size,       // a: exact square size of a cut

@@ -170,5 +170,54 @@ TEST(CheckLayout, APolygonUnderItsAreaStops) {
   EXPECT_NO_THROW(checkLayout(enough.shapes, enough.context, "the y pass"));
 }
 
+// POLY.7 AND POLY.8
+TEST(CheckLayout, AnEndcapFiveNanometresShortOfPoly8Stops) {
+  Inverter cell = inverter(1160, 1410);
+  cell.shapes[4].rect.box.y0 += 5;  // the nMOS endcap below the gate, 0.125 um
+  expectLayoutError(cell, 807, "device XMN lacks poly within (0.400 0.170) (0.550 0.300), 0.130 um past its diffusion by poly.8");
+}
+
+TEST(CheckLayout, SourceDiffusionShortOfPoly7Stops) {
+  Inverter cell = inverter(1160, 1410);
+  cell.shapes[0].rect.box.x0 = 155;  // 0.245 um of source beside the nMOS gate
+  expectLayoutError(cell, 807, "device XMN lacks diffusion within (0.150 0.300) (0.400 1.460), 0.250 um past its gate by poly.7");
+}
+
+TEST(CheckLayout, SourceDiffusionAlongPartOfTheGateStops) {
+  // Magic takes the width from the channel edge that source and drain share
+  Inverter cell = inverter(1160, 1410);
+  cell.shapes[0].rect.box.y1 = 1000;
+  expectLayoutError(cell, 807, "device XMN lacks diffusion");
+}
+
+// ENCLOSURES
+// A licon on a diffusion island of its own, with an li1 pad that keeps li.5 above and below.
+Inverter withContact(Box island) {
+  Inverter cell = inverter(1160, 1410);
+  Shape cut = shapeOf(Layer::Licon, {2060, 360, 2230, 530}, Kind::Cut);
+  cut.rect.role = Role::DiffCut;
+  cell.shapes.push_back(cut);
+  cell.shapes.push_back(shapeOf(Layer::Diff, island, Kind::Plain, -1, Doping::N));
+  cell.shapes.push_back(shapeOf(Layer::Li, {2060, 280, 2230, 610}));
+  return cell;
+}
+
+TEST(CheckLayout, LiconEnclosedOnBothSidesOfOneAxisPasses) {
+  Inverter both = withContact({2000, 300, 2290, 600});  // 0.06 left, right and below, 0.07 above
+  EXPECT_NO_THROW(checkLayout(both.shapes, both.context, "the contact fill"));
+  Inverter upright = withContact({2000, 300, 2285, 600});  // 0.055 on the right: the y axis holds
+  EXPECT_NO_THROW(checkLayout(upright.shapes, upright.context, "the contact fill"));
+}
+
+TEST(CheckLayout, LiconEnclosedOnlyOnAdjacentSidesStops) {
+  Inverter corner = withContact({2000, 300, 2285, 585});  // 0.06 left and below, 0.055 right and above
+  expectLayoutError(corner, 810, "licon1 (2.060 0.360) (2.230 0.530) is not enclosed by diff by 0.060 um on both sides of one axis (licon.5c)");
+}
+
+TEST(CheckLayout, LiconFiveNanometresShortOfLicon5aStops) {
+  Inverter cell = withContact({2025, 300, 2290, 600});  // 0.035 on the left
+  expectLayoutError(cell, 810, "by 0.040 um on every side (licon.5a)");
+}
+
 }  // namespace
 }  // namespace kinrow

@@ -320,5 +320,38 @@ TEST(MagReader, RectsKeepTheLineTheyWereReadFrom) {
   for (const auto &device : cell.devices) EXPECT_GT(device.line, 0);
 }
 
+TEST(MagReader, DiffusionAlongPartOfAGateSideIsRefused) {
+  // the pdiff row beside the pMOS gate between its second and third contacts goes
+  std::vector<std::string> lines;
+  for (const auto &line : inverterLines())
+    if (line != "rect 98 351 155 385") lines.push_back(line);
+  expectInputError(writeLines("kr272__half_side.mag", lines), 220,
+                   "has diffusion along 0.770 um of its 0.940 um left side, so Magic would extract another width");
+}
+
+std::vector<std::string> withPortLine(const std::string &from, const std::string &to) {
+  std::vector<std::string> lines;
+  for (const auto &line : inverterLines()) lines.push_back(line == from ? to : line);
+  return lines;
+}
+
+TEST(MagReader, PortNumbersMustBePositiveAndOneEach) {
+  expectInputError(writeLines("kr272__port_negative.mag",
+                              withPortLine("port 1 nsew signal input", "port -2 nsew signal input")),
+                   221, "port number -2 of A is not a positive integer");
+  expectInputError(writeLines("kr272__port_shared.mag",
+                              withPortLine("port 6 nsew signal output", "port 1 nsew signal output")),
+                   221, "port number 1 is given to both A and Y");
+  // VGND's second label, numbered apart from its first
+  std::vector<std::string> lines = inverterLines();
+  for (size_t index = lines.size(); index-- > 0;)
+    if (lines[index] == "port 2 nsew ground bidirectional abutment") {
+      lines[index] = "port 7 nsew ground bidirectional abutment";
+      break;
+    }
+  expectInputError(writeLines("kr272__port_twice.mag", lines), 221,
+                   "port VGND is numbered 7 here and 2 on an earlier label");
+}
+
 }  // namespace
 }  // namespace kinrow

@@ -130,12 +130,12 @@ TEST(RetargetCommand, NDiffusionInThePmosRowExitsOneNamingItsLine) {
   fs::remove_all(output);
 }
 
-TEST(RetargetCommand, ALiNeckInTheSourceStopsWithExitTwoNamingIt) {
+// The neck lies beside an li1 contact pad; the pad keeps li.5 on both sides of one axis, which
+// fills the neck. signoff's drc and lvs judge the output with the style cases.
+TEST(RetargetCommand, ALiNeckBesideAContactIsFilledByItsPad) {
   fs::path output = scratch("li_neck");
   Outcome outcome = retarget(kRoot + "/tests/cases/mutants/kr272__li_neck.mag", kRoot + "/templates/kr408.toml", output);
-  EXPECT_EQ(outcome.exitCode, 2) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("li1 is narrower than li.1"), std::string::npos) << outcome.errors;
-  EXPECT_TRUE(emptyOrMissing(output));
+  EXPECT_EQ(outcome.exitCode, 0) << outcome.errors;
   fs::remove_all(output);
 }
 
@@ -160,6 +160,49 @@ TEST(RetargetCommand, AMet1SliverGrowsToItsWidthAndArea) {
   }
   EXPECT_EQ(slivers, 1);
   fs::remove_all(output);
+}
+
+// PORTS
+fs::path inverterWith(const std::string &name, const std::string &from, const std::string &to) {
+  std::ifstream in(kRoot + "/cells/kr272/kr272__inv_1.mag");
+  fs::path path = fs::temp_directory_path() / (name + "_" + std::to_string(::getpid()) + ".mag");
+  std::ofstream out(path);
+  std::string line;
+  bool replaced = false;
+  while (std::getline(in, line)) {
+    if (!replaced && line == from) {
+      replaced = true;
+      if (to.empty()) continue;
+      line = to;
+    }
+    out << line << "\n";
+  }
+  return path;
+}
+
+TEST(RetargetCommand, APortLabelThatIsNoLongerAPortExitsOne) {
+  fs::path source = inverterWith("kr272__no_y_port", "port 6 nsew signal output", "");
+  fs::path output = scratch("no_y_port");
+  Outcome outcome = retarget(source.string(), kRoot + "/templates/kr408.toml", output);
+  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("KR-0726"), std::string::npos) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("(A VGND VNB VPB VPWR) are not the pins of kr408__inv_1 (A VGND VNB VPB VPWR Y)"),
+            std::string::npos)
+      << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+  fs::remove(source);
+}
+
+TEST(RetargetCommand, PortsNumberedInAnotherOrderExitOne) {
+  fs::path source = inverterWith("kr272__late_a", "port 1 nsew signal input", "port 9 nsew signal input");
+  fs::path output = scratch("late_a");
+  Outcome outcome = retarget(source.string(), kRoot + "/templates/kr408.toml", output);
+  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
+  EXPECT_NE(outcome.errors.find("(VGND VNB VPB VPWR Y A)"), std::string::npos) << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+  fs::remove(source);
 }
 
 }  // namespace

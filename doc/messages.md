@@ -37,6 +37,8 @@ constraint system that cannot hold, or of a pass that changes the nets, exit 2.
 | KR-0217 | The .mag places a subcell ("use"); only flat cells are read. |
 | KR-0218 | Two tiles of different materials overlap on Magic's active plane (poly over diffusion or over a diffusion contact, n over p diffusion, a tap over diffusion); Magic would paint them into one type, which kinrow does not read. Both lines are named. |
 | KR-0219 | A channel has no poly past one of its ends: the gate stops at the diffusion edge without an endcap. |
+| KR-0220 | A channel's source or drain side is not diffusion along its whole length, so Magic would extract another width. |
+| KR-0221 | A port number is not a positive integer, two port names share one number, or one port name has two numbers. |
 | KR-0301 | A GDS or .mag output file cannot be opened or written. |
 | KR-0302 | A shape, label or the outline to be written to .mag lies off the 5 nm grid. |
 | KR-0303 | A licon cut is marked as neither a diff, tap nor poly cut. |
@@ -85,6 +87,7 @@ constraint system that cannot hold, or of a pass that changes the nets, exit 2.
 | KR-0723 | The source cell has no outline (FIXED_BBOX). |
 | KR-0724 | The source outline is not a row of the source template. |
 | KR-0725 | A source diffusion or tap lies in the other type's row: n diffusion or p tap above the n-well edge, p diffusion or n tap below it. |
+| KR-0726 | The source's ports, in the order of their numbers, are not the target schematic's pins in order. |
 | KR-0730 | The source cell lacks a supply or body port (VGND, VPWR, VPB, VNB) to carry over. |
 | KR-0731 | The report cannot be written. |
 | KR-0801 | The constraints of a pass cannot all hold; the rules on the positive cycle are named. Exit 2. |
@@ -93,9 +96,10 @@ constraint system that cannot hold, or of a pass that changes the nets, exit 2.
 | KR-0804 | An area rule (li.6, m1.6) still fails after the y pass widened the shape. Exit 2. |
 | KR-0805 | A device was drawn at a size other than the target schematic's. Exit 2. |
 | KR-0806 | The contact fill joined or split nets; the shape is named. Exit 2. |
-| KR-0807 | After a pass or the contact fill, the devices recognised again from poly over diffusion differ from the targets: a channel that no gate made (a device the schematic does not hold), two devices in one channel, a channel that grew past its gate, a device whose gate no longer crosses its diffusion, or a device at another width or length. The device and its shapes are named. Exit 2. |
+| KR-0807 | After a pass or the contact fill, the devices recognised again from poly over diffusion differ from the targets: a channel that no gate made (a device the schematic does not hold), two devices in one channel, a channel that grew past its gate, a device whose gate no longer crosses its diffusion, a device at another width or length, or a device without diffusion past its gate by poly.7 or poly past its diffusion by poly.8. The device and its shapes are named. Exit 2. |
 | KR-0808 | After a pass or the contact fill, a merged polygon of diff, tap, poly, li1 or met1 is narrower than its layer's width rule (Magic's width rule, Euclidean at corners); the edge, the missing area and the shapes are named. Exit 2. |
 | KR-0809 | After the y pass or the contact fill, a merged li1 or met1 polygon is smaller than its area rule. Exit 2. |
+| KR-0810 | After the y pass or the contact fill, a cut is not enclosed by a layer it joins as an enclosure rule asks: on every side (licon.5a, licon.8, m1.4), or on both sides of one axis (licon.5c, licon.7, licon.8a, li.5, m1.5). Exit 2. |
 | KR-0900 | A tap or fill cell was asked for with fewer than one site. |
 | KR-0901 | The template's site is too narrow for the rail mcons (ct.2) or for a tap kept half of difftap.3 from both edges. |
 | KR-0902 | The template's li1 or met1 rail is too thin to hold a rail mcon with its enclosure (ct.4, m1.4). |
