@@ -6,8 +6,9 @@ cases through it with only the requirements and the plan at hand. The row gives 
 the plan and the test or run that covers it. Rows S1 to S5 come from a second reading of the plan,
 in which nothing was simulated. Rows P1 to P5 come from the first look at landed work (source cells
 drawn in the kit's style, random edits of a source, the tool's reports), and rows C3 to C5 from a
-review of the changes that followed. P5, C1 and C2 come with later work. Where the part that a row concerns is not built yet, the row
-says so and the case stands in signoff/pending.
+review of the changes that followed, with P5 and C2 added as their work landed. C1 comes with later
+work. Where the part that a row concerns is not built yet, the row says so and the case stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -160,6 +161,46 @@ says so and the case stands in signoff/pending.
        falling and 44.03 ps rising before the fill to 23.03 ps and 44.70 ps after it. The
        extraction holds capacitance only, so the larger drain junctions show and the lower contact
        resistance does not.
+   * - P5
+     - Random edits to kr272__inv_1.mag (seed 7, 600 tries) gave 19 distinct sources that kinrow
+       accepted, and 18 of the layouts it wrote failed signoff's drc or lvs: a deleted endcap, a
+       0.055 um met1 sliver kept, an li1 neck, poly over the nMOS contacts making a second nMOS,
+       a poly stub widening the pMOS. The tool said it succeeded every time.
+     - blocker
+     - The reader refuses what Magic would read otherwise: overlapping tiles of two materials on
+       the active plane (KR-0218), a gate with no endcap (KR-0219), diffusion along only part of a
+       gate's side (KR-0220), port numbers that are not one positive number per name (KR-0221);
+       the convention check refuses diffusion in the other type's row (KR-0725) and ports that are
+       not the schematic's pins in order (KR-0726), each with file and line. After the x pass, the
+       y pass and the contact fill, the devices are found again from poly over diffusion and
+       compared with the targets (count, W, L, poly.7, poly.8; KR-0807), every merged polygon is
+       held to Magic's width rule (KR-0808) and area (KR-0809), and every cut to its enclosures
+       (KR-0810). A run across a polygon keeps the layer's width, so a lone sliver grows, and a
+       cut's pad keeps the larger enclosure on both sides of one axis, which fills a neck beside
+       it.
+     - The six edits of the issue in tests/cases/mutants/, each with the exit it must give,
+       run by ``make styles`` (four exit 1; the met1 sliver and the li1 neck are repaired and pass
+       signoff drc and lvs with the style cases). Unit tests ``CheckLayout.*``,
+       ``NarrowPlaces.*`` and the reader's and retarget command's refusals. ``make mutants``
+       is the random draw as a score (its own draw, so its counts differ from the issue's):
+       ``make mutants SEED=7 COUNT=600`` gave 60 failing of 184 accepted outputs at commit
+       1c3d02c, and 0 of 134 at commit 14d7b48; ``make mutants SEED=2027 COUNT=600`` at the same
+       commit gave 0 of 133. The kit probe (224 hd cells, kept out of the project) retargets the same
+       214 cells as before these checks.
+   * - C2
+     - The 2-core column of the CI budget added up to 76 min against the 60-min limit, and a later
+       CI machine may have only 2 cores.
+     - blocker
+     - Every ``make test`` step prints its wall time and its CPU time (user and system with all
+       the processes it waited for), so the 2-core figure can be read from any log. The tool
+       compiles through ccache with its cache outside the project and ``CCACHE_BASEDIR`` at the
+       project's root, so the copy in which signoff plants the dropped-spacing fault compiles
+       only src/rules/sky130.cpp. Studies that run many cases per process and the strikes on
+       storage-gate nets only come with the studies, which are not built yet.
+     - Step times in every CI log. In ``signoff run signoff/kr408.toml --only faults`` with an
+       empty HOME and JOBS=3, before and after commit 1b949f8, the fault's build went from 88 s
+       (all 38 objects compiled) to 5 s (37 from the cache), and the whole run from 104.7 s wall
+       and 226 s CPU to 24.2 s and about 30 s.
    * - C3
      - An edge contract holding poly.6 cannot be met, because the tap cell would lose its cut.
      - major

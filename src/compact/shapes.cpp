@@ -51,6 +51,10 @@ Coord sideMargin(const Region &region, const Box &cut, int side, Coord limit) {
 
 }  // namespace
 
+int enclosureAxis(const std::array<Coord, 4> &measured) {
+  return std::min(measured[2], measured[3]) > std::min(measured[0], measured[1]) ? 2 : 0;
+}
+
 bool covered(const Region &region, const Box &box) {
   if (box.empty()) return true;
   Region piece;
@@ -194,7 +198,7 @@ std::vector<Shape> buildShapes(const Cell &cell, const Context &context) {
       const bool acrossHeld = measured[0] >= wide && measured[1] >= wide;
       const bool upHeld = measured[2] >= wide && measured[3] >= wide;
       if (!acrossHeld && !upHeld && wide > base) {
-        const int axis = std::min(measured[2], measured[3]) > std::min(measured[0], measured[1]) ? 2 : 0;
+        const int axis = enclosureAxis(measured);
         pad.margin[axis] = wide;
         pad.margin[axis + 1] = wide;
       }

@@ -72,6 +72,11 @@ void markRailContacts(std::vector<Shape> &shapes);
 Cell shapesAsCell(const std::vector<Shape> &shapes);
 
 // The least and the larger enclosure of a cut by a layer, from the rule table.
+// Of a cut's drawn enclosures (left, right, bottom, top), the axis whose nearer side is the farther
+// out: 0 for left and right, 2 for bottom and top, 0 on a tie. It takes the larger enclosure where
+// the source held it on neither axis.
+int enclosureAxis(const std::array<Coord, 4> &measured);
+
 std::pair<Coord, Coord> enclosureRange(const RuleTable &rules, Layer outer, const Rect &cut);
 
 }  // namespace kinrow

@@ -219,5 +219,13 @@ TEST(CheckLayout, LiconFiveNanometresShortOfLicon5aStops) {
   expectLayoutError(cell, 810, "by 0.040 um on every side (licon.5a)");
 }
 
+// THE AXIS THAT TAKES THE LARGER ENCLOSURE
+TEST(EnclosureAxis, TheAxisWhoseNearerSideIsFartherOutInEitherOrder) {
+  EXPECT_EQ(enclosureAxis({55, 55, 50, 60}), 0);  // x: 55 against y: 50
+  EXPECT_EQ(enclosureAxis({50, 60, 55, 55}), 2);
+  EXPECT_EQ(enclosureAxis({40, 60, 45, 45}), 2);  // the nearer side counts, not the sum
+  EXPECT_EQ(enclosureAxis({55, 50, 50, 55}), 0);  // a tie keeps x
+}
+
 }  // namespace
 }  // namespace kinrow

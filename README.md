@@ -105,13 +105,24 @@ pitch under its li1 strap. The report gives the constraint count per shape and w
 and dropped. A gate drawn against an edge of its source band stays on that edge of the target band,
 and any other gate floats inside its band.
 
+kinrow stops rather than write a layout that differs from what it was asked to draw. A source that
+Magic would read otherwise is bad input (exit 1, with file and line): overlapping tiles of two
+materials, a gate without an endcap or with diffusion along only part of a side, port numbers that
+are not one positive number per name or not the schematic's pins in order, diffusion in the other
+type's row. After each pass and after the contact fill, the devices are recognised again and
+compared with the target schematic, and every merged polygon is held to its layer's width and area
+and every cut to its enclosures; a miss exits 2 naming the device or the shapes. doc/messages.md
+lists every message.
+
 ## Source cells
 
 Source cells are drawn in Magic on the kr272 template in the style of the kit's own cells, each
 beside a schematic written from its function (cells/kr272/). tests/cases/styles/ holds more such
 cells, with a README that says which drawing feature each one holds. `make styles`, which `make
 test` runs, retargets every one of them and has signoff judge both rows (drc, lvs and original). A
-case that fails stays in and is listed in signoff/pending. The reader accepts one nMOS row and one pMOS row, vertical gates, and no
+case that fails stays in and is listed in signoff/pending. `make styles` also runs the fixed list
+of inverter mutants in tests/cases/mutants/ (scripts/mutant_cases.sh): each must give the exit its
+list states, and a mutant that kinrow repairs is judged by signoff with the style cases. The reader accepts one nMOS row and one pMOS row, vertical gates, and no
 device across the n-well edge. Every shape keeps half its layer's spacing from the outline, so
 cells abut in any flip. A pin is a 0.17 um li1 square labelled as a port.
 
