@@ -492,39 +492,47 @@ void MagReader::orientDevice(Device &device, int line) const {
   device.length = sideways ? gate.width() : gate.height();
 }
 
+// EDGES OF A CHANNEL
+// How much of one edge of a box the given tiles cover from just beyond it. `acrossY` says that the edge
+// runs along x (the top or bottom), `far` picks the top (or right) edge over the bottom (or left).
+Coord coveredBeyond(const Box &box, bool acrossY, bool far, const std::vector<Box> &tiles) {
+  const Coord from = acrossY ? box.x0 : box.y0;
+  const Coord until = acrossY ? box.x1 : box.y1;
+  const Coord edge = acrossY ? (far ? box.y1 : box.y0) : (far ? box.x1 : box.x0);
+  std::vector<std::pair<Coord, Coord>> spans;
+  for (const auto &tile : tiles) {
+    const Coord low = acrossY ? tile.y0 : tile.x0;
+    const Coord high = acrossY ? tile.y1 : tile.x1;
+    const bool beyond = far ? (low <= edge && high > edge) : (low < edge && high >= edge);
+    if (beyond) spans.push_back({std::max(from, acrossY ? tile.x0 : tile.y0), std::min(until, acrossY ? tile.x1 : tile.y1)});
+  }
+  std::sort(spans.begin(), spans.end());
+  Coord reach = from, covered = 0;
+  for (const auto &[low, high] : spans) {
+    if (high <= reach) continue;
+    covered += high - std::max(low, reach);
+    reach = high;
+  }
+  return covered;
+}
+
 // ENDCAPS
 // Poly must run on past both ends of a channel. A gate that stops at the diffusion edge has no endcap,
 // and the compactor cannot grow one that was never drawn.
 void MagReader::checkEndcaps(const Device &device, const MagicType &type) const {
-  const Box &gate = device.gate;
   std::vector<Box> poly;
   for (const auto &[tileType, tiles] : tiles_)
     if (tileType->layer == Layer::Poly || (tileType->kind == TypeKind::Contact && tileType->lower == Layer::Poly))
       for (const auto &tile : tiles) poly.push_back(tile.box);
-  // along the gate: y ends for a vertical gate, x ends for a horizontal one
+  // the ends are the y edges of a vertical gate, the x edges of a horizontal one
   const bool vertical = device.verticalGate;
-  const Coord from = vertical ? gate.x0 : gate.y0;
-  const Coord until = vertical ? gate.x1 : gate.y1;
-  for (int side = 0; side < 2; ++side) {
-    const Coord edge = vertical ? (side ? gate.y1 : gate.y0) : (side ? gate.x1 : gate.x0);
-    std::vector<std::pair<Coord, Coord>> spans;
-    for (const auto &box : poly) {
-      const Coord low = vertical ? box.y0 : box.x0;
-      const Coord high = vertical ? box.y1 : box.x1;
-      const bool beside = side ? (low <= edge && high > edge) : (low < edge && high >= edge);
-      if (!beside) continue;
-      spans.push_back({std::max(from, vertical ? box.x0 : box.y0), std::min(until, vertical ? box.x1 : box.y1)});
-    }
-    std::sort(spans.begin(), spans.end());
-    Coord reach = from;
-    for (const auto &[low, high] : spans)
-      if (low <= reach) reach = std::max(reach, high);
-    if (reach < until)
+  const Box &gate = device.gate;
+  for (bool far : {false, true})
+    if (coveredBeyond(gate, vertical, far, poly) < (vertical ? gate.width() : gate.height()))
       failAt(219, device.line,
              primaryName(type) + " channel " + formatBox(gate) + " has no poly past its " +
-                 (vertical ? (side ? "top" : "bottom") : (side ? "right" : "left")) +
+                 (vertical ? (far ? "top" : "bottom") : (far ? "right" : "left")) +
                  " end: the gate stops at the diffusion edge without an endcap");
-  }
 }
 
 // SOURCE AND DRAIN
@@ -532,37 +540,23 @@ void MagReader::checkEndcaps(const Device &device, const MagicType &type) const 
 // diffusion must run along the whole of both sides of the channel for the drawn width to be the one
 // extracted.
 void MagReader::checkSides(const Device &device, const MagicType &type) const {
-  const Box &gate = device.gate;
   std::vector<Box> diff;
   for (const auto &[tileType, tiles] : tiles_) {
     const Layer layer = tileType->kind == TypeKind::Contact ? tileType->lower : tileType->layer;
     if (tileType->kind == TypeKind::Device || layer != Layer::Diff || tileType->doping != type.doping) continue;
     for (const auto &tile : tiles) diff.push_back(tile.box);
   }
+  // the sides are the x edges of a vertical gate, the y edges of a horizontal one
   const bool vertical = device.verticalGate;
-  const Coord from = vertical ? gate.y0 : gate.x0;
-  const Coord until = vertical ? gate.y1 : gate.x1;
-  for (int side = 0; side < 2; ++side) {
-    const Coord edge = vertical ? (side ? gate.x1 : gate.x0) : (side ? gate.y1 : gate.y0);
-    std::vector<std::pair<Coord, Coord>> spans;
-    for (const auto &box : diff) {
-      const Coord low = vertical ? box.x0 : box.y0;
-      const Coord high = vertical ? box.x1 : box.y1;
-      const bool beside = side ? (low <= edge && high > edge) : (low < edge && high >= edge);
-      if (beside) spans.push_back({std::max(from, vertical ? box.y0 : box.x0), std::min(until, vertical ? box.y1 : box.x1)});
-    }
-    std::sort(spans.begin(), spans.end());
-    Coord reach = from, covered = 0;
-    for (const auto &[low, high] : spans) {
-      if (high <= reach) continue;
-      covered += high - std::max(low, reach);
-      reach = high;
-    }
-    if (covered < until - from)
+  const Box &gate = device.gate;
+  const Coord length = vertical ? gate.height() : gate.width();
+  for (bool far : {false, true}) {
+    const Coord covered = coveredBeyond(gate, !vertical, far, diff);
+    if (covered < length)
       failAt(220, device.line,
              primaryName(type) + " channel " + formatBox(gate) + " has diffusion along " + formatUm(covered) +
-                 " um of its " + formatUm(until - from) + " um " +
-                 (vertical ? (side ? "right" : "left") : (side ? "top" : "bottom")) +
+                 " um of its " + formatUm(length) + " um " +
+                 (vertical ? (far ? "right" : "left") : (far ? "top" : "bottom")) +
                  " side, so Magic would extract another width");
   }
 }
