@@ -200,7 +200,11 @@ signoff/pending.
      - Step times in every CI log. In ``signoff run signoff/kr408.toml --only faults`` with an
        empty HOME and JOBS=3, before and after commit 1b949f8, the fault's build went from 88 s
        (all 38 objects compiled) to 5 s (37 from the cache), and the whole run from 104.7 s wall
-       and 226 s CPU to 24.2 s and about 30 s.
+       and 226 s CPU to 24.2 s and about 30 s. In ``.ci/run`` on a clean clone of commit 87795b7
+       (8 cores, empty HOME, cold cache), the steps took, in seconds of wall and CPU time: build
+       56.7 and 253.0, unit 10.7 and 22.7, library 4.6 and 4.5, xor 4.7 and 4.6, signoff-kr272
+       11.2 and 25.2, signoff-kr408 (its fault build included) 25.0 and 41.4, styles 35.0 and
+       62.5; 2 min 34 s in all. The CPU time, 414 s, bounds the 2-core figure at about 3.5 min.
    * - C3
      - An edge contract holding poly.6 cannot be met, because the tap cell would lose its cut.
      - major
