@@ -204,7 +204,8 @@ signoff/pending.
        (8 cores, empty HOME, cold cache), the steps took, in seconds of wall and CPU time: build
        56.7 and 253.0, unit 10.7 and 22.7, library 4.6 and 4.5, xor 4.7 and 4.6, signoff-kr272
        11.2 and 25.2, signoff-kr408 (its fault build included) 25.0 and 41.4, styles 35.0 and
-       62.5; 2 min 34 s in all. The CPU time, 414 s, bounds the 2-core figure at about 3.5 min.
+       62.5; 2 min 34 s in all. The CPU time, 414 s, over two puts the run at about 3.5 min on 2
+       cores.
    * - C3
      - An edge contract holding poly.6 cannot be met, because the tap cell would lose its cut.
      - major
