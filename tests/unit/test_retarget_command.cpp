@@ -6,6 +6,7 @@
 #include <fstream>
 #include <sstream>
 #include <sys/wait.h>
+#include <vector>
 
 namespace {
 
@@ -43,6 +44,22 @@ Outcome retarget(const std::string &source, const std::string &target, const fs:
 
 bool emptyOrMissing(const fs::path &folder) { return !fs::exists(folder) || fs::is_empty(folder); }
 
+const std::string kInverter = kRoot + "/cells/kr272/kr272__inv_1.mag";
+const std::string kTarget = kRoot + "/templates/kr408.toml";
+const std::string kSchematic = kRoot + "/views/kr408/spice/kr408__inv_1.spice";
+
+// Runs a retarget that must stop with `exitCode`, print every fragment and write nothing.
+void expectStop(const std::string &name, const std::string &source, const std::string &target, int exitCode,
+                const std::vector<std::string> &fragments, const std::string &schematic = kSchematic) {
+  fs::path output = scratch(name);
+  Outcome outcome = retarget(source, target, output, schematic);
+  EXPECT_EQ(outcome.exitCode, exitCode) << outcome.errors;
+  for (const auto &fragment : fragments)
+    EXPECT_NE(outcome.errors.find(fragment), std::string::npos) << fragment << " not in: " << outcome.errors;
+  EXPECT_TRUE(emptyOrMissing(output));
+  fs::remove_all(output);
+}
+
 TEST(RetargetCommand, WritesAllThreeFilesWithTheTemplatesOnTop) {
   fs::path output = scratch("good");
   Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag", kRoot + "/templates/kr408.toml", output);
@@ -59,75 +76,38 @@ TEST(RetargetCommand, WritesAllThreeFilesWithTheTemplatesOnTop) {
 }
 
 TEST(RetargetCommand, TruncatedLayoutExitsOneAndWritesNothing) {
-  fs::path output = scratch("truncated");
-  Outcome outcome = retarget(kRoot + "/tests/cases/reader/truncated.mag", kRoot + "/templates/kr408.toml", output);
-  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("truncated.mag"), std::string::npos) << outcome.errors;
-  EXPECT_TRUE(emptyOrMissing(output));
-  fs::remove_all(output);
+  expectStop("truncated", kRoot + "/tests/cases/reader/truncated.mag", kTarget, 1, {"truncated.mag"});
 }
 
 TEST(RetargetCommand, TemplateOfAnotherKitExitsOne) {
-  fs::path output = scratch("nokit");
-  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag", kRoot + "/tests/cases/templates/nokit.toml", output);
-  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
-  EXPECT_TRUE(emptyOrMissing(output));
-  fs::remove_all(output);
+  expectStop("nokit", kInverter, kRoot + "/tests/cases/templates/nokit.toml", 1, {"nokit"});
 }
 
 // The n-well starts at 1.6 um, so diff/tap.9 ends the nMOS diffusion at 1.26 um while the target
 // width puts its top at 1.395 um.
 TEST(RetargetCommand, InfeasibleRowExitsTwoNamingTheRulesAndWritesNothing) {
-  fs::path output = scratch("infeasible");
-  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag",
-                             kRoot + "/tests/cases/compact/kr408_low_nwell.toml", output);
-  EXPECT_EQ(outcome.exitCode, 2) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("diff/tap.9"), std::string::npos) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("gate width of XMN"), std::string::npos) << outcome.errors;
-  EXPECT_TRUE(emptyOrMissing(output));
-  fs::remove_all(output);
+  expectStop("infeasible", kInverter, kRoot + "/tests/cases/compact/kr408_low_nwell.toml", 2,
+             {"diff/tap.9", "gate width of XMN"});
 }
 
 // TARGET SCHEMATIC
 TEST(RetargetCommand, AMissingTargetSchematicExitsOne) {
-  fs::path output = scratch("no_schematic");
-  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag", kRoot + "/templates/kr408.toml", output,
-                             kRoot + "/tests/cases/reader/absent.spice");
-  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("absent.spice"), std::string::npos) << outcome.errors;
-  EXPECT_TRUE(emptyOrMissing(output));
-  fs::remove_all(output);
+  expectStop("no_schematic", kInverter, kTarget, 1, {"absent.spice"}, kRoot + "/tests/cases/reader/absent.spice");
 }
 
 TEST(RetargetCommand, AGarbledTargetSchematicExitsOne) {
-  fs::path output = scratch("garbled_schematic");
-  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag", kRoot + "/templates/kr408.toml", output,
-                             kRoot + "/tests/cases/mutants/garbled_target.spice");
-  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("garbled_target.spice:4"), std::string::npos) << outcome.errors;
-  EXPECT_TRUE(emptyOrMissing(output));
-  fs::remove_all(output);
+  expectStop("garbled_schematic", kInverter, kTarget, 1, {"garbled_target.spice:4"},
+             kRoot + "/tests/cases/mutants/garbled_target.spice");
 }
 
 TEST(RetargetCommand, ATargetSchematicWithoutTheCellExitsOne) {
-  fs::path output = scratch("other_cell");
-  Outcome outcome = retarget(kRoot + "/cells/kr272/kr272__inv_1.mag", kRoot + "/templates/kr408.toml", output,
-                             kRoot + "/tests/cases/mutants/kr272__no_endcap.spice");
-  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
-  EXPECT_TRUE(emptyOrMissing(output));
-  fs::remove_all(output);
+  expectStop("other_cell", kInverter, kTarget, 1, {"kr408__inv_1"}, kRoot + "/tests/cases/mutants/kr272__no_endcap.spice");
 }
 
 // SOURCES OUTSIDE THE CONSTRAINTS
 TEST(RetargetCommand, NDiffusionInThePmosRowExitsOneNamingItsLine) {
-  fs::path output = scratch("ndiff_row");
-  Outcome outcome = retarget(kRoot + "/tests/cases/mutants/ndiff_alone_in_prow.mag", kRoot + "/templates/kr408.toml",
-                             output);
-  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("KR-0725"), std::string::npos) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("ndiff_alone_in_prow.mag:15: n diffusion"), std::string::npos) << outcome.errors;
-  EXPECT_TRUE(emptyOrMissing(output));
-  fs::remove_all(output);
+  expectStop("ndiff_row", kRoot + "/tests/cases/mutants/ndiff_alone_in_prow.mag", kTarget, 1,
+             {"KR-0725", "ndiff_alone_in_prow.mag:15: n diffusion"});
 }
 
 // The neck lies beside an li1 contact pad; the pad keeps li.5 on both sides of one axis, which
@@ -182,26 +162,14 @@ fs::path inverterWith(const std::string &name, const std::string &from, const st
 
 TEST(RetargetCommand, APortLabelThatIsNoLongerAPortExitsOne) {
   fs::path source = inverterWith("kr272__no_y_port", "port 6 nsew signal output", "");
-  fs::path output = scratch("no_y_port");
-  Outcome outcome = retarget(source.string(), kRoot + "/templates/kr408.toml", output);
-  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("KR-0726"), std::string::npos) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("(A VGND VNB VPB VPWR) are not the pins of kr408__inv_1 (A VGND VNB VPB VPWR Y)"),
-            std::string::npos)
-      << outcome.errors;
-  EXPECT_TRUE(emptyOrMissing(output));
-  fs::remove_all(output);
+  expectStop("no_y_port", source.string(), kTarget, 1,
+             {"KR-0726", "(A VGND VNB VPB VPWR) are not the pins of kr408__inv_1 (A VGND VNB VPB VPWR Y)"});
   fs::remove(source);
 }
 
 TEST(RetargetCommand, PortsNumberedInAnotherOrderExitOne) {
   fs::path source = inverterWith("kr272__late_a", "port 1 nsew signal input", "port 9 nsew signal input");
-  fs::path output = scratch("late_a");
-  Outcome outcome = retarget(source.string(), kRoot + "/templates/kr408.toml", output);
-  EXPECT_EQ(outcome.exitCode, 1) << outcome.errors;
-  EXPECT_NE(outcome.errors.find("(VGND VNB VPB VPWR Y A)"), std::string::npos) << outcome.errors;
-  EXPECT_TRUE(emptyOrMissing(output));
-  fs::remove_all(output);
+  expectStop("late_a", source.string(), kTarget, 1, {"(VGND VNB VPB VPWR Y A)"});
   fs::remove(source);
 }
 
