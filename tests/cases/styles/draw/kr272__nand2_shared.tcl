@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] kr272_row.tcl]
+source [file join [file dirname [info script]] .. .. .. .. cells kr272 draw kr272_row.tcl]
 open_cell kr272__nand2_shared
 set width 368
 
