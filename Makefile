@@ -10,6 +10,7 @@ SOURCE_ROW := kr272
 TARGET_ROW := kr408
 CELLS := inv_1
 ROW_CELLS := tap_1 fill_1 fill_2
+KIT_CELLS := inv_1
 
 TOOL := build/tool/kinrow
 STEP := scripts/step.sh
@@ -24,7 +25,7 @@ TARGET_LEF := $(CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef) \
               $(ROW_CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef)
 SOURCE_LEF := $(CELLS:%=build/$(SOURCE_ROW)/lef/$(SOURCE_ROW)__%.lef)
 
-.PHONY: all tool library retarget views test unit xor signoff styles bench mutants clean
+.PHONY: all tool library retarget views extracted test unit xor signoff styles bench mutants clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -77,6 +78,12 @@ views: library
 	cp build/views/$(TARGET_ROW)/spice/*.spice views/$(TARGET_ROW)/spice/
 	cp build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__*.lef views/$(TARGET_ROW)/lef/
 
+# EXTRACTED NETLISTS
+# The compare bench reads the source row and the kit's cells as signoff extracts them.
+extracted: library
+	signoff extract signoff/$(SOURCE_ROW).toml
+	signoff extract signoff/$(TARGET_ROW).toml $(CELLS:%=$(TARGET_ROW)__%) $(KIT_CELLS:%=sky130_fd_sc_hd__%)
+
 # TESTS
 unit: tool
 	cd build/tool && ctest --output-on-failure -j $(JOBS)
@@ -84,7 +91,7 @@ unit: tool
 xor: library
 	tests/xor/xor_check.sh build/$(TARGET_ROW)/out $(CELLS:%=$(TARGET_ROW)__%) $(ROW_CELLS:%=$(TARGET_ROW)__%)
 
-signoff: library
+signoff: extracted
 	signoff run signoff/$(SOURCE_ROW).toml --only drc,abutment,lvs,pex,original
 	signoff run signoff/$(TARGET_ROW).toml
 
@@ -95,6 +102,8 @@ test:
 	$(STEP) library $(MAKE) --no-print-directory library
 	$(STEP) xor $(MAKE) --no-print-directory xor
 	$(STEP) signoff-$(SOURCE_ROW) signoff run signoff/$(SOURCE_ROW).toml --only drc,abutment,lvs,pex,original
+	$(STEP) extracted $(MAKE) --no-print-directory extracted
+	$(STEP) compare-check $(PYTHON) tests/compare/second_simulation.py
 	$(STEP) signoff-$(TARGET_ROW) signoff run signoff/$(TARGET_ROW).toml
 	$(STEP) styles $(MAKE) --no-print-directory styles
 	@echo "open items (signoff/pending):"

@@ -1,0 +1,5 @@
+# COMPARE BENCH SCRIPT
+add_test(NAME compare_bench_script
+  COMMAND sh -c "exec \"\${PYTHON_EXE:-python3}\" tests/compare/test_compare.py"
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+set_tests_properties(compare_bench_script PROPERTIES TIMEOUT 60)
