@@ -83,7 +83,10 @@ signoff/pending.
      - minor
      - Every cell under test is driven through one extracted sky130_fd_sc_hd__inv_1, and a
        fan-out-4 ratio is printed beside the 5 fF one.
-     - Not built yet: the compare bench.
+     - The compare bench (``benches/compare/``) drives every cell through the extracted kit inv_1
+       and prints both ratios. In ``make test`` at the commit named in doc/results.md, the kr408
+       inv_1 at tt_025C_1v80 sees a 55 ps input slew against 37 ps for its kr272 source, and its
+       fan-out-4 ratio is 0.853 against 0.658 at 5 fF.
    * - R9
      - The master latch output and the Q port shared one name.
      - minor

@@ -126,6 +126,30 @@ list states, and a mutant that kinrow repairs is judged by signoff with the styl
 device across the n-well edge. Every shape keeps half its layer's spacing from the outline, so
 cells abut in any flip. A pin is a 0.17 um li1 square labelled as a port.
 
+## Delay against the source row
+
+The compare bench (benches/compare/) measures every kr408 cell beside its kr272 source on the
+netlists that `signoff extract` writes. `make extracted` has signoff extract the kr272 cells, the
+kr408 cells and the kit's sky130_fd_sc_hd__inv_1, and signoff runs the bench at tt_025C_1v80 and
+ss_100C_1v60 as a [[bench]] of signoff/kr408.toml, in one ngspice process per corner. Each cell
+is driven from a 50 ps ramp through the extracted kit inv_1, so that a larger input capacitance
+slows its own input, into 5 fF and into four copies of its row's inv_1. The arc of each cell
+(driven input, output, and the level of every other input) is in benches/compare/arcs.toml. A
+C-element's other input moves to the driven input's next level 1 ns before the driven edge, so
+that the output switches on that edge.
+
+The bench prints the rise and fall delays at 50% of the supply, the input slew, the area from the
+LEF, the energy drawn from the cell's supply over one rise and one fall into 5 fF, and two ratios
+of kr408 over kr272: `ratio_CELL` at 5 fF, which is the specification's row (at most 1.0), and
+`ratio_fo4_CELL`. A ratio is the larger of the rise and fall ratios. For inv_1 the same figures
+are printed for the kit's cell, with `ratio_kit_inv_1`. A cell that misses stays in signoff/pending
+with its ratio.
+
+tests/compare/second_simulation.py, a step of `make test`, checks the bench's kr408 inv_1 delays,
+input slew and energy at tt_025C_1v80 against a separately written ngspice deck whose waveforms
+are measured in Python, within 3%, and the three inv_1 areas against their site counts.
+`scripts/results.py --commit C` writes doc/results.md from the logs of the last kr408 signoff run.
+
 ## Folders
 
 | folder | contents |
@@ -137,4 +161,5 @@ cells abut in any flip. A pin is a 0.17 um li1 square labelled as a port.
 | views/kr408/ | committed LEF and target schematics, generated and held equal to the rebuilt ones |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 | tests/ | unit tests, test cases, fixtures, the XOR check, the mutant score's tests and the planted faults |
+| benches/ | the compare bench |
 | doc/ | design review, messages, results |
