@@ -13,7 +13,7 @@ VDD = 1.8
 DELAY_TOLERANCE = 0.03
 ENERGY_TOLERANCE = 0.03
 
-# AREAS BY HAND
+# AREAS FROM THE SITE COUNT
 # kr408__inv_1 and kr272__inv_1 are three sites of 0.46 um; the kit's inv_1 is three unithd sites.
 AREAS = {"inv_1_kr408_area_um2": 3 * 0.46 * 4.08,
          "inv_1_kr272_area_um2": 3 * 0.46 * 2.72,
@@ -155,7 +155,7 @@ def main():
             measured = bench.get(figure)
             ok = measured is not None and abs(measured - expected) < 1e-3
             failures += not ok
-            print(f"{'PASS' if ok else 'FAIL'} {figure}: bench {measured}, by hand {expected:.4f}")
+            print(f"{'PASS' if ok else 'FAIL'} {figure}: bench {measured}, site count {expected:.4f}")
     return 1 if failures else 0
 
 
