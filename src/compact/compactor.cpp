@@ -141,6 +141,10 @@ void addShapeConstraints(Pass &pass, const std::vector<Shape> &shapes, const Con
     if (shape.kind != Kind::Rail) {
       Coord margin = to.keepOutOf(rect.layer);
       std::string name = "edge contract of " + std::string(layerName(rect.layer));
+      if (rect.role == Role::PolyCut && kPolyCutKeepOut > margin) {
+        margin = kPolyCutKeepOut;
+        name = "npc.2 + licon.15 at the outline";
+      }
       if (!(axis == Axis::Y && shape.railContact[0])) graph.atLeast(0, lo(index), margin, name);
       if (!(axis == Axis::Y && shape.railContact[1])) graph.atLeast(hi(index), pass.far, margin, name);
     }

@@ -52,6 +52,16 @@ class RuleTable {
   std::vector<Rule> rules_;
 };
 
+// Magic grows npc 0.1 um around every poly cut (licon.15), and npc.2 wants 0.27 um between npc shapes.
+// npc is not a layer of the table, so these hold the rule between poly cuts and at the outline.
+constexpr Coord kNpcGrowth = 100;
+constexpr Coord kNpcSpacing = 270;
+constexpr Coord kNpcReach = kNpcSpacing + 2 * kNpcGrowth;  // between two poly cuts
+
+// A poly cut keeps its npc half of npc.2 from the outline, so that npc of two neighbours in any
+// flip keeps npc.2 too. The template's licon keep-out is meant for diff and tap cuts.
+constexpr Coord kPolyCutKeepOut = kNpcSpacing / 2 + kNpcGrowth;
+
 // The kit's periphery rules for diff, tap, poly, licon, li1, mcon and met1 (src/rules/sky130.cpp).
 const RuleTable &sky130Rules();
 

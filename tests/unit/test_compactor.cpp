@@ -268,6 +268,41 @@ TEST(Retarget, ASchematicWithoutTheLayoutDeviceIsBadInput) {
   }
 }
 
+// POLY CUTS AT THE OUTLINE
+// The buffer's A cut is drawn 0.37 um from the right edge and the x pass packs it toward that edge.
+// Magic grows npc 0.1 um around the cut, so the cut stops 0.235 um from the outline, where the npc of
+// two flipped copies is exactly npc.2 apart. The template's licon keep-out alone would give 0.10 um.
+Subckt bufferTarget() {
+  Subckt target;
+  target.name = "kr408__buf_2";
+  target.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "X"};
+  target.devices = {{"XMN0", "N", "A", "VGND", "VNB", "nfet_01v8_lvt", 810, 150, 1, 0},
+                    {"XMP0", "N", "A", "VPWR", "VPB", "pfet_01v8", 960, 150, 1, 0},
+                    {"XMN1", "X", "N", "VGND", "VNB", "nfet_01v8_lvt", 1160, 150, 1, 0},
+                    {"XMN2", "X", "N", "VGND", "VNB", "nfet_01v8_lvt", 1160, 150, 1, 0},
+                    {"XMP1", "X", "N", "VPWR", "VPB", "pfet_01v8", 1410, 150, 1, 0},
+                    {"XMP2", "X", "N", "VPWR", "VPB", "pfet_01v8", 1410, 150, 1, 0}};
+  return target;
+}
+
+TEST(Retarget, APolyCutKeepsItsNpcHalfOfNpc2FromTheOutline) {
+  Rows rows;
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__buf_2.mag");
+  RetargetResult result = retargetCell(source, rows.from, rows.to, bufferTarget(), sky130Rules());
+  const Box &outline = result.cell.outline;
+  Coord closest = outline.width();
+  int cuts = 0;
+  for (const auto &rect : result.cell.rects) {
+    if (rect.layer != Layer::Licon || rect.role != Role::PolyCut) continue;
+    ++cuts;
+    closest = std::min({closest, rect.box.x0, outline.x1 - rect.box.x1, rect.box.y0, outline.y1 - rect.box.y1});
+  }
+  EXPECT_EQ(cuts, 2);
+  EXPECT_GT(kPolyCutKeepOut, rows.to.keepOutOf(Layer::Licon));
+  EXPECT_EQ(closest, kPolyCutKeepOut);
+  EXPECT_EQ(kPolyCutKeepOut, 235);
+}
+
 // CONTACT FILL
 // The nMOS cuts sit at y 0.275 and 0.615 (0.04 um above the band's foot, then the licon pitch), so a
 // third cut from 0.955 to 1.125 needs the diffusion to reach 1.165 with licon.5a: a width of 0.93 um.
