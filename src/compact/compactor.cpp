@@ -141,6 +141,12 @@ void addShapeConstraints(Pass &pass, const std::vector<Shape> &shapes, const Con
     if (shape.kind != Kind::Rail) {
       Coord margin = to.keepOutOf(rect.layer);
       std::string name = "edge contract of " + std::string(layerName(rect.layer));
+      // Half the npc reach keeps the cut's npc 0.135 um from the edge, so a neighbour's npc is never
+      // closer than npc.2. Magic bridges npc inside one cell, but not across an abutment.
+      if (rect.role == Role::PolyCut && margin < kNpcReach / 2) {
+        margin = kNpcReach / 2;
+        name = "edge contract of npc";
+      }
       if (!(axis == Axis::Y && shape.railContact[0])) graph.atLeast(0, lo(index), margin, name);
       if (!(axis == Axis::Y && shape.railContact[1])) graph.atLeast(hi(index), pass.far, margin, name);
     }

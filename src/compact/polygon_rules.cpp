@@ -9,11 +9,6 @@ namespace {
 
 constexpr Coord kOrderGap = kGrid;  // different nets and cuts never touch, whatever the rule table says
 
-// Magic grows npc 0.1 um around every poly cut (licon.15), and npc.2 wants 0.27 um between npc
-// shapes. Two poly cuts drawn that far apart stay that far apart. Closer pairs rely on Magic
-// bridging their npc and are left as they come.
-constexpr Coord kNpcReach = 270 + 2 * 100;
-
 bool fieldPoly(const Shape &shape) { return shape.rect.layer == Layer::Poly && shape.rect.role == Role::Plain; }
 bool plainDiff(const Shape &shape) { return shape.rect.layer == Layer::Diff && shape.rect.role == Role::Plain; }
 
@@ -106,6 +101,8 @@ Need PairRules::need(int first, int second) const {
   Need result;
 
   // POLY CUTS AND THEIR NPC
+  // Two poly cuts drawn npc.2 + licon.15 apart stay that far apart. Closer pairs rely on Magic
+  // bridging their npc and are left as they come.
   if (a.rect.role == Role::PolyCut && b.rect.role == Role::PolyCut && a.kind == Kind::Cut && b.kind == Kind::Cut) {
     Coord along = low(boxB, axis_) - high(boxA, axis_);
     if (std::max(along, across) >= kNpcReach && across < kNpcReach)

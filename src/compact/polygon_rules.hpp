@@ -10,6 +10,9 @@
 
 namespace kinrow {
 
+// Magic grows npc 0.1 um around every poly cut (licon.15), and npc.2 wants 0.27 um between npc shapes.
+constexpr Coord kNpcReach = 270 + 2 * 100;
+
 // The rules between two shapes as the deck judges them, between merged polygons. Pieces of one
 // polygon keep a spacing only across a notch. Shapes of two layers that overlap or touch get no
 // spacing, apart from poly.4: field poly keeps it from every diffusion edge, its own device's

@@ -9,6 +9,7 @@
 #include "compact/constraint_graph.hpp"
 #include "geometry/errors.hpp"
 #include "io/mag.hpp"
+#include "io/npc.hpp"
 #include "io/spice.hpp"
 #include "rules/rules.hpp"
 #include "template/template.hpp"
@@ -266,6 +267,36 @@ TEST(Retarget, ASchematicWithoutTheLayoutDeviceIsBadInput) {
   } catch (const Error &error) {
     EXPECT_EQ(error.exitCode(), kExitBadInput);
   }
+}
+
+// NPC ACROSS AN ABUTMENT
+// The C-element's pad cuts sit 0.18 um from either edge of its source, which draws a full-width npc band.
+// Magic grows 0.1 um of npc around each cut of the output, so a cut within 0.235 um of the edge would
+// leave less than npc.2 (0.27 um) between its npc and a neighbour's.
+TEST(Retarget, PolyCutsKeepTheirNpcHalfOfNpc2FromTheOutline) {
+  Rows rows;
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__ce2_1.mag");
+  Subckt target;
+  target.name = "kr408__ce2_1";
+  target.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+  target.devices = {{"XMN1", "n1", "A", "VGND", "VNB", "nfet_01v8_lvt", 1160, 150, 1, 0},
+                    {"XMN2", "Y", "B", "n1", "VNB", "nfet_01v8_lvt", 1160, 150, 1, 0},
+                    {"XMP1", "p1", "A", "VPWR", "VPB", "pfet_01v8", 1410, 150, 1, 0},
+                    {"XMP2", "Y", "B", "p1", "VPB", "pfet_01v8", 1410, 150, 1, 0}};
+  RetargetResult result = retargetCell(source, rows.from, rows.to, target, sky130Rules());
+  const Cell &cell = result.cell;
+
+  Coord closestCut = cell.outline.width();
+  for (const auto &rect : cell.rects)
+    if (rect.layer == Layer::Licon && rect.role == Role::PolyCut)
+      closestCut = std::min({closestCut, rect.box.x0, cell.outline.x1 - rect.box.x1});
+  EXPECT_EQ(closestCut, 235);
+
+  std::vector<Box> npc = generateNpc(cell);
+  ASSERT_FALSE(npc.empty());
+  Coord closestNpc = cell.outline.width();
+  for (const auto &box : npc) closestNpc = std::min({closestNpc, box.x0, cell.outline.x1 - box.x1});
+  EXPECT_EQ(closestNpc, 135);
 }
 
 // CONTACT FILL

@@ -65,7 +65,10 @@ spacing rule between two layers, so that cells abut in any flip.
 Pins are li1 squares of 0.17 um centred on x = 0.23 + 0.46 i and y = 0.17 + 0.34 j. Every shape
 keeps its layer's keep-out from the outline: diff and tap 0.135 um, poly 0.105, licon 0.10, li1
 0.085, mcon 0.095 and met1 0.07. licon keeps more than half of licon.2 because a poly cut and a
-neighbour's p-diffusion need 0.235 um (licon.9 and psdm.5a).
+neighbour's p-diffusion need 0.235 um (licon.9 and psdm.5a). On the target row a poly cut keeps
+0.235 um, because Magic grows 0.1 um of npc around it and npc.2 wants 0.27 um between the npc of two
+neighbours. The kit's cells draw a full-width npc band instead, and so do the kr272 sources whose
+pad cuts sit nearer the edge.
 
 We read the specification's "L is at least 0.35 um for the lvt type" as the kit's poly.1b rule,
 which binds pfet_01v8_lvt, and no kr408 cell uses that device. nfet_01v8_lvt has model bins and
