@@ -8,7 +8,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 
 SOURCE_ROW := kr272
 TARGET_ROW := kr408
-CELLS := inv_1
+CELLS := inv_1 ce2_1 cgce2_1
 ROW_CELLS := tap_1 fill_1 fill_2
 
 TOOL := build/tool/kinrow
