@@ -67,6 +67,8 @@ keeps its layer's keep-out from the outline: diff and tap 0.135 um, poly 0.105, 
 0.085, mcon 0.095 and met1 0.07. licon keeps more than half of licon.2 because a poly cut and a
 neighbour's p-diffusion need 0.235 um (licon.9 and psdm.5a). A poly cut keeps 0.235 um itself,
 because Magic grows npc 0.1 um around it and the npc of two neighbours must keep npc.2 (0.27 um).
+The kit's cells draw a full-width npc band instead, and so do the kr272 C-elements, whose pad
+cuts sit nearer the edge.
 
 We read the specification's "L is at least 0.35 um for the lvt type" as the kit's poly.1b rule,
 which binds pfet_01v8_lvt, and no kr408 cell uses that device. nfet_01v8_lvt has model bins and
