@@ -302,7 +302,7 @@ TEST(Retarget, APolyCutKeepsItsNpcHalfOfNpc2FromTheOutline) {
   EXPECT_GT(kPolyCutKeepOut, rows.to.keepOutOf(Layer::Licon));
   EXPECT_EQ(closest, kPolyCutKeepOut);
   EXPECT_EQ(kPolyCutKeepOut, 235);
-
+}
 
 // NPC ACROSS AN ABUTMENT
 // The C-element's pad cuts sit 0.18 um from either edge of its source, which draws a full-width npc band.
