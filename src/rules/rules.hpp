@@ -52,10 +52,12 @@ class RuleTable {
   std::vector<Rule> rules_;
 };
 
-// Magic grows npc 0.1 um around every poly cut (licon.15), and npc.2 wants 0.27 um between npc shapes.
-// npc is not a layer of the table, so these hold the rule between poly cuts and at the outline.
+// Magic grows npc 0.1 um around every poly cut (licon.15), npc.2 wants 0.27 um between npc shapes, and
+// npc keeps 0.09 um from diff and tap cuts (licon.13) and from gates (npc.4). npc is not a layer of the
+// table, so these hold the rules of the template's npc band and between poly cuts.
 constexpr Coord kNpcGrowth = 100;
 constexpr Coord kNpcSpacing = 270;
+constexpr Coord kNpcToDiffCut = 90;
 constexpr Coord kNpcReach = kNpcSpacing + 2 * kNpcGrowth;  // between two poly cuts
 
 // A poly cut keeps its npc half of npc.2 from the outline, so that npc of two neighbours in any

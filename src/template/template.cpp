@@ -7,6 +7,7 @@
 #include <toml++/toml.hpp>
 
 #include "geometry/errors.hpp"
+#include "rules/rules.hpp"
 #include "template/toml_length.hpp"
 
 namespace kinrow {
@@ -26,6 +27,7 @@ constexpr int kNotPositive = 108;
 constexpr int kBandShape = 109;
 constexpr int kUnknownKey = 110;
 constexpr int kWrongDevice = 111;
+constexpr int kNpcBand = 113;
 
 const Layer kKeepOutLayers[] = {Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1};
 
@@ -197,8 +199,24 @@ Template loadTemplate(const std::string &path) {
   row.psdm = reader.band(bands, "bands", "psdm", true);
   row.lvtn = reader.band(bands, "bands", "lvtn", false);
   row.hvtp = reader.band(bands, "bands", "hvtp", false);
+  row.npc = reader.band(bands, "bands", "npc", false);
   row.bandOverhang = reader.nonNegativeLength(bands, "bands", "overhang");
   row.nwellOverhang = reader.nonNegativeLength(bands, "bands", "nwell_overhang");
+
+  // NPC BAND
+  // It keeps licon.13 from the diffusion cuts and npc.4 from the gates of both rows, and holds a poly
+  // cut with licon.15's npc above and below it.
+  if (row.npc.present()) {
+    std::string where = reader.where(*bands.get("npc")) + ": bands.npc " + formatUm(row.npc.low) + " " +
+                        formatUm(row.npc.high);
+    if (row.npc.low < row.nmosDiff.high + kNpcToDiffCut || row.npc.high > row.pmosDiff.low - kNpcToDiffCut)
+      inputError(kNpcBand, where + " comes nearer than " + formatUm(kNpcToDiffCut) +
+                               " um to a diffusion band (licon.13, npc.4)");
+    Coord cut = sky130Rules().find("licon.1")->value;
+    if (row.npc.high - row.npc.low < cut + 2 * kNpcGrowth)
+      inputError(kNpcBand, where + " is too short for a " + formatUm(cut) + " um poly cut with " +
+                               formatUm(kNpcGrowth) + " um of npc above and below it (licon.15)");
+  }
 
   // PIN GRID
   const toml::table &pins = reader.section("pins");
@@ -255,6 +273,7 @@ std::string describeTemplate(const Template &row) {
   band("bands.psdm", row.psdm);
   band("bands.lvtn", row.lvtn);
   band("bands.hvtp", row.hvtp);
+  band("bands.npc", row.npc);
   line("bands.overhang", formatUm(row.bandOverhang));
   line("bands.nwell_overhang", formatUm(row.nwellOverhang));
   line("pins.offset_x", formatUm(row.pinOffsetX));

@@ -41,6 +41,7 @@ struct Template {
   Band psdm;
   Band lvtn;   // absent on kr272
   Band hvtp;   // absent on kr408
+  Band npc;    // full-width band that holds every poly cut, drawn only in cells that have one
   Coord bandOverhang = 0;  // how far implant and threshold bands reach past the cell's left and right edges
   Coord nwellOverhang = 0; // the same for the n-well
 

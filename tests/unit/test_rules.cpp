@@ -220,6 +220,17 @@ TEST(RuleTable, EveryRuleMatchesTheKit) {
   for (const auto &rule : sky130Rules().all()) EXPECT_EQ(compareRule(rule, decks), "");
 }
 
+// npc is not a layer of the table, so its numbers are held against the KLayout deck here.
+TEST(RuleTable, NpcNumbersMatchTheKLayoutDeck) {
+  const std::vector<std::pair<const char *, Coord>> numbers = {
+      {"licon.15", kNpcGrowth}, {"npc.2", kNpcSpacing}, {"licon.13", kNpcToDiffCut}, {"npc.4", kNpcToDiffCut}};
+  for (const auto &[name, value] : numbers) {
+    const DeckRule *found = firstWithName(kitDecks().klayout, name);
+    ASSERT_NE(found, nullptr) << name;
+    EXPECT_EQ(std::llround(found->value), value) << name;
+  }
+}
+
 TEST(RuleTable, MagicScaleIsNanometres) {
   const DeckRule *poly = firstWithName(kitDecks().magic, "poly.2");
   ASSERT_NE(poly, nullptr);

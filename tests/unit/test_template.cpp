@@ -1,11 +1,14 @@
 #include <gtest/gtest.h>
 
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+
+#include <unistd.h>
 
 #include "geometry/errors.hpp"
 #include "template/template.hpp"
@@ -61,6 +64,8 @@ TEST(Template, SourceRowValues) {
   EXPECT_FALSE(row.lvtn.present());
   EXPECT_EQ(row.hvtp.low, 1250);
   EXPECT_EQ(row.hvtp.high, 2720);
+  EXPECT_EQ(row.npc.low, 975);
+  EXPECT_EQ(row.npc.high, 1345);
   EXPECT_EQ(row.bandOverhang, 0);
   EXPECT_EQ(row.nwellOverhang, 190);
   EXPECT_EQ(row.pinOffsetX, 230);
@@ -101,6 +106,8 @@ TEST(Template, TargetRowValues) {
   EXPECT_EQ(row.lvtn.low, -190);
   EXPECT_EQ(row.lvtn.high, 1675);
   EXPECT_FALSE(row.hvtp.present());
+  EXPECT_EQ(row.npc.low, 1585);
+  EXPECT_EQ(row.npc.high, 2255);
   EXPECT_EQ(row.bandOverhang, 0);
   EXPECT_EQ(row.nwellOverhang, 190);
   EXPECT_EQ(row.pinOffsetX, 230);
@@ -118,13 +125,14 @@ TEST(Template, DescriptionListsEveryValue) {
   EXPECT_NE(text.find("bands.nsdm = -0.190 1.015\n"), std::string::npos);
   EXPECT_NE(text.find("bands.lvtn = none\n"), std::string::npos);
   EXPECT_NE(text.find("bands.hvtp = 1.250 2.720\n"), std::string::npos);
+  EXPECT_NE(text.find("bands.npc = 0.975 1.345\n"), std::string::npos);
   EXPECT_NE(text.find("pins.pitch_y = 0.340\n"), std::string::npos);
   EXPECT_NE(text.find("keepout.licon1 = 0.100\n"), std::string::npos);
 
   // One line for each field of Template, the tracks count and the seven keep-outs included
   size_t lines = 0;
   for (char c : text) lines += c == '\n';
-  EXPECT_EQ(lines, 38u);
+  EXPECT_EQ(lines, 39u);
 }
 
 // Every type name and alias of the types section of the kit's Magic tech file.
@@ -241,6 +249,46 @@ TEST(Template, UnknownKeyFails) {
 
 TEST(Template, PfetAsNmosFails) {
   EXPECT_EQ(loadError(badCase("swapped_models.toml")).id(), 111);
+}
+
+// NPC BAND
+// The target's band sits 0.09 um from both diff bands and is 0.67 um tall. Each case moves one edge
+// 5 nm past what licon.13 or licon.15 allows, or takes the band away.
+class TargetWithNpc {
+ public:
+  TargetWithNpc(const std::string &name, const std::string &band)
+      : path_(std::string(::testing::TempDir()) + name + "_" + std::to_string(::getpid()) + ".toml") {
+    std::ifstream in(repoFile("templates/kr408.toml"));
+    std::ofstream out(path_);
+    for (std::string line; std::getline(in, line);) out << (line.rfind("npc = ", 0) == 0 ? "npc = " + band : line) << "\n";
+  }
+  ~TargetWithNpc() { std::remove(path_.c_str()); }
+  const std::string &path() const { return path_; }
+
+ private:
+  std::string path_;
+};
+
+TEST(Template, NpcBandAtTheLimitsLoads) {
+  Template row = loadTemplate(TargetWithNpc("npc_limits", "[1.585, 2.255]").path());
+  EXPECT_EQ(row.npc.low - row.nmosDiff.high, 90);
+  EXPECT_EQ(row.pmosDiff.low - row.npc.high, 90);
+  EXPECT_EQ(loadTemplate(TargetWithNpc("npc_short", "[1.6, 1.97]").path()).npc.high, 1970);
+  EXPECT_FALSE(loadTemplate(TargetWithNpc("npc_none", "[]").path()).npc.present());
+}
+
+TEST(Template, NpcBandTooNearADiffBandFails) {
+  for (const char *band : {"[1.58, 2.255]", "[1.585, 2.26]"}) {
+    Error error = loadError(TargetWithNpc("npc_near", band).path());
+    EXPECT_EQ(error.id(), 113) << band;
+    EXPECT_NE(std::string(error.what()).find("licon.13"), std::string::npos) << error.what();
+  }
+}
+
+TEST(Template, NpcBandTooShortForAPolyCutFails) {
+  Error error = loadError(TargetWithNpc("npc_too_short", "[1.6, 1.965]").path());
+  EXPECT_EQ(error.id(), 113);
+  EXPECT_NE(std::string(error.what()).find("bands.npc 1.600 1.965 is too short"), std::string::npos) << error.what();
 }
 
 }  // namespace

@@ -36,6 +36,7 @@ nsdm = [-0.19, 2.0]
 psdm = [2.0, 4.27]
 lvtn = [-0.19, 1.675]
 hvtp = []
+npc = [1.585, 2.255]
 overhang = 0.0        # implants stop at the cell edge, as in the kit's cells
 nwell_overhang = -0.19
 

@@ -18,6 +18,7 @@ constraint system that cannot hold, or of a pass that changes the nets, exit 2.
 | KR-0110 | a template has a key that kinrow does not know |
 | KR-0111 | a template's nmos model is not an nfet or its pmos model is not a pfet |
 | KR-0112 | a template's keep-outs break the edge contract: two of them add up to less than a spacing rule between their layers, which is named |
+| KR-0113 | a template's npc band comes within 0.09 um of a diff band (licon.13, npc.4), or is too short for a 0.17 um poly cut with 0.1 um of npc above and below it (licon.15) |
 | KR-0201 | The .mag file cannot be opened. |
 | KR-0202 | A .mag header line is missing: "magic" first, then "tech sky130A" and "magscale 1 2" before the first section. |
 | KR-0203 | The .mag names a technology other than sky130A. |
