@@ -42,6 +42,9 @@ void addRowBands(Cell &cell, const Template &row) {
   addBand(cell, Layer::Psdm, row.psdm, row.bandOverhang);
   addBand(cell, Layer::Lvtn, row.lvtn, row.bandOverhang);
   addBand(cell, Layer::Hvtp, row.hvtp, row.bandOverhang);
+  bool polyCut = std::any_of(cell.rects.begin(), cell.rects.end(),
+                             [](const Rect &rect) { return rect.layer == Layer::Licon && rect.role == Role::PolyCut; });
+  if (polyCut) addBand(cell, Layer::Npc, row.npc, 0);
   Rect marker;
   marker.layer = Layer::Standardc;
   marker.box = cell.outline;

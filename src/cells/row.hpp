@@ -12,7 +12,7 @@ namespace kinrow {
 // rails, VPB on the n-well and VNB on a p-well patch, both over the first site).
 
 void addBand(Cell &cell, Layer layer, const Band &band, Coord overhang);
-void addRowBands(Cell &cell, const Template &row);  // every band and areaid.standardc
+void addRowBands(Cell &cell, const Template &row);  // every band and areaid.standardc, npc only with a poly cut
 void addRails(Cell &cell, const Template &row);     // rails and their cuts
 void addRailCuts(Cell &cell, const Template &row);  // the cuts alone, for rails already drawn
 

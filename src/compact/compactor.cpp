@@ -17,6 +17,7 @@
 #include "compact/shapes.hpp"
 #include "geometry/errors.hpp"
 #include "geometry/region.hpp"
+#include "io/npc.hpp"
 #include "rules/edge_contract.hpp"
 
 namespace kinrow {
@@ -24,6 +25,9 @@ namespace kinrow {
 using namespace boost::polygon::operators;
 
 namespace {
+
+const std::string kNpcBandRule = "licon.15 inside the npc band";
+const std::string kNpcClearRule = "licon.13 to the npc band";
 
 void setSpan(Box &box, Axis axis, Coord lowValue, Coord highValue) {
   if (axis == Axis::X) {
@@ -141,12 +145,28 @@ void addShapeConstraints(Pass &pass, const std::vector<Shape> &shapes, const Con
     if (shape.kind != Kind::Rail) {
       Coord margin = to.keepOutOf(rect.layer);
       std::string name = "edge contract of " + std::string(layerName(rect.layer));
-      if (rect.role == Role::PolyCut && kPolyCutKeepOut > margin) {
+      if (rect.role == Role::PolyCut && !context.npcBand && kPolyCutKeepOut > margin) {
         margin = kPolyCutKeepOut;
         name = "npc.2 + licon.15 at the outline";
       }
       if (!(axis == Axis::Y && shape.railContact[0])) graph.atLeast(0, lo(index), margin, name);
       if (!(axis == Axis::Y && shape.railContact[1])) graph.atLeast(hi(index), pass.far, margin, name);
+    }
+
+    // NPC BAND
+    // Poly cuts sit inside the band with their own npc, and diff and tap cuts keep licon.13 from it.
+    // The source's rows lie on either side of its n-well edge.
+    if (axis == Axis::Y && context.npcBand && index < context.npcHeldBelow && shape.kind == Kind::Cut &&
+        rect.layer == Layer::Licon) {
+      const Band &band = to.npc;
+      if (rect.role == Role::PolyCut) {
+        graph.atLeast(0, lo(index), band.low + kNpcGrowth, kNpcBandRule);
+        graph.atLeast(hi(index), 0, -(band.high - kNpcGrowth), kNpcBandRule);
+      } else if (rect.box.y1 <= context.from->nwell.low) {
+        graph.atLeast(hi(index), 0, -(band.low - kNpcToDiffCut), kNpcClearRule);
+      } else {
+        graph.atLeast(0, lo(index), band.high + kNpcToDiffCut, kNpcClearRule);
+      }
     }
 
     // TEMPLATE BANDS
@@ -367,15 +387,21 @@ struct PassOutcome {
   Coord far = 0;
 };
 
-PassOutcome runPass(Axis axis, std::vector<Shape> &shapes, const Context &context, const std::vector<Coord> &extraHeight,
-                    Coord *width, Coord extraSites = 0) {
+Pass buildPass(Axis axis, const std::vector<Shape> &shapes, const Context &context,
+               const std::vector<Coord> &extraHeight, int *pairs) {
   Pass pass{axis, ConstraintGraph(), 0, {}};
   addShapeNodes(pass, shapes);
   addShapeConstraints(pass, shapes, context, extraHeight);
   addTouchConstraints(pass, shapes, *context.rules);
   addPolygonWidths(pass, shapes, *context.rules);
+  *pairs = addPairConstraints(pass, shapes, *context.rules);
+  return pass;
+}
+
+PassOutcome runPass(Axis axis, std::vector<Shape> &shapes, const Context &context, const std::vector<Coord> &extraHeight,
+                    Coord *width, Coord extraSites = 0) {
   PassOutcome outcome;
-  outcome.pairs = addPairConstraints(pass, shapes, *context.rules);
+  Pass pass = buildPass(axis, shapes, context, extraHeight, &outcome.pairs);
   const Template &to = *context.to;
 
   // CELL WIDTH IN WHOLE SITES
@@ -410,6 +436,50 @@ PassOutcome runPass(Axis axis, std::vector<Shape> &shapes, const Context &contex
     setSpan(shapes[index].rect.box, axis, position[pass.nodes[index].first], position[pass.nodes[index].second]);
   outcome.far = position[pass.far];
   return outcome;
+}
+
+// A y pass that fails once the cuts are held to the npc band: the cuts are held one at a time, in
+// shape order, and the first that fails the pass is named. Returns when the pass fails without the band.
+void explainNpcBand(const Cell &source, const std::vector<Shape> &sourceShapes, const std::vector<Shape> &shapes,
+                    Context context, const std::vector<Coord> &extraHeight) {
+  auto failure = [&](size_t heldBelow) -> std::string {
+    context.npcHeldBelow = heldBelow;
+    std::vector<Shape> trial = shapes;
+    try {
+      runPass(Axis::Y, trial, context, extraHeight, nullptr);
+    } catch (const Error &error) {
+      return error.what();
+    }
+    return "";
+  };
+  if (!failure(0).empty()) return;
+
+  const Template &to = *context.to;
+  const std::string band = "the npc band of " + to.name + " (y " + formatUm(to.npc.low) + " to " +
+                           formatUm(to.npc.high) + " um)";
+  for (size_t index = 0; index < shapes.size(); ++index) {
+    const Rect &rect = shapes[index].rect;
+    if (shapes[index].kind != Kind::Cut || rect.layer != Layer::Licon) continue;
+    std::string reason = failure(index + 1);
+    if (reason.empty()) continue;
+    std::string place = placeOf(source, rect.line);
+    std::string box = formatBox(sourceShapes[index].rect.box);
+    if (rect.role == Role::PolyCut)
+      infeasibleError(811, place + "poly cut " + box + " cannot sit inside " + band + " with " + formatUm(kNpcGrowth) +
+                               " um of npc around it (licon.15); held there, " + reason);
+    infeasibleError(811, place + "diff or tap cut " + box + " cannot keep " + formatUm(kNpcToDiffCut) + " um from " +
+                             band + " (licon.13); held there, " + reason);
+  }
+}
+
+// Every npc shape that Magic grows around the poly cuts lies inside the band, so the cell's npc is the
+// band alone and meets a neighbour's band across the abutment.
+void checkNpcInBand(const Cell &cell, const Template &to) {
+  Box band{cell.outline.x0, to.npc.low, cell.outline.x1, to.npc.high};
+  for (const auto &box : generateNpc(cell))
+    if (box.unite(band) != band)
+      infeasibleError(812, "the npc that Magic grows around the poly cuts reaches " + formatBox(box) +
+                               ", past the npc band " + formatBox(band) + " of " + to.name);
 }
 
 void checkPass(const Cell &before, const std::vector<Shape> &shapes, Axis axis) {
@@ -528,6 +598,9 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
   context.from = &from;
   context.to = &to;
   context.rules = &rules;
+  context.npcBand = to.npc.present() && std::any_of(drawn.rects.begin(), drawn.rects.end(), [](const Rect &rect) {
+                      return rect.layer == Layer::Licon && rect.role == Role::PolyCut;
+                    });
   context.targets = matchDevices(drawn, target);
   context.devices = drawn.devices;
   for (const auto &label : drawn.labels)
@@ -579,7 +652,13 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
   PassOutcome up;
   for (int round = 0; round < 4; ++round) {
     shapes = beforeY;
-    up = runPass(Axis::Y, shapes, context, extra, nullptr);
+    try {
+      up = runPass(Axis::Y, shapes, context, extra, nullptr);
+    } catch (const Error &error) {
+      if (context.npcBand && (error.id() == 801 || error.id() == 802))
+        explainNpcBand(drawn, beforeX, beforeY, context, extra);
+      throw;
+    }
     checkPass(start, shapes, Axis::Y);
     bool changed = false;
     extra = areaShortfalls(shapes, rules, extra, &changed);
@@ -590,7 +669,7 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
   result.constraintsY = up.constraints;
 
   // CONTACT FILL
-  FillOutcome fill = fillContacts(shapes, to, rules, width);
+  FillOutcome fill = fillContacts(shapes, to, rules, width, context.npcBand);
   checkLayout(shapes, context, "the contact fill");
 
   // OUTPUT CELL
@@ -616,6 +695,7 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
     label.box = shape.rect.box;
     cell.labels.push_back(label);
   }
+  if (context.npcBand) checkNpcInBand(cell, to);
 
   std::ostringstream report;
   report << "cell width = " << formatUm(width) << " um (" << width / to.siteWidth << " sites)\n";

@@ -59,8 +59,8 @@ struct Column {
 
 class Filler {
  public:
-  Filler(std::vector<Shape> &shapes, const Template &row, const RuleTable &rules, Coord width)
-      : shapes_(shapes), row_(row), rules_(rules), width_(width) {}
+  Filler(std::vector<Shape> &shapes, const Template &row, const RuleTable &rules, Coord width, bool npcBand)
+      : shapes_(shapes), row_(row), rules_(rules), width_(width), npcBand_(npcBand) {}
 
   FillOutcome run();
 
@@ -71,6 +71,7 @@ class Filler {
   const Template &row_;
   const RuleTable &rules_;
   Coord width_;
+  bool npcBand_;
   Coord gateSpace_ = 0;  // licon.11, held from field poly too
   std::map<int, Region> landings_;  // diffusion pieces without their channels
   FillOutcome outcome_;
@@ -87,6 +88,9 @@ bool Filler::tryCut(const Column &column, const Box &cut, Coord strapFrom, Coord
   const Region &landing = landings_[column.landing];
   if (!covered(landing, grown(cut, base, base))) return false;
   if (!covered(landing, grown(cut, wide, base)) && !covered(landing, grown(cut, base, wide))) return false;
+
+  // LICON.13 TO THE NPC BAND
+  if (npcBand_ && cut.y1 + kNpcToDiffCut > row_.npc.low && cut.y0 - kNpcToDiffCut < row_.npc.high) return false;
 
   // SPACING TO EVERY OTHER SHAPE
   for (const auto &shape : shapes_) {
@@ -233,12 +237,13 @@ FillOutcome Filler::run() {
 
 }  // namespace
 
-FillOutcome fillContacts(std::vector<Shape> &shapes, const Template &row, const RuleTable &rules, Coord width) {
+FillOutcome fillContacts(std::vector<Shape> &shapes, const Template &row, const RuleTable &rules, Coord width,
+                         bool npcBand) {
   std::vector<int> before;
   for (const auto &shape : shapes) before.push_back(shape.group);
   size_t count = shapes.size();
 
-  FillOutcome outcome = Filler(shapes, row, rules, width).run();
+  FillOutcome outcome = Filler(shapes, row, rules, width, npcBand).run();
 
   // NETS AFTER THE FILL
   Cell probe = shapesAsCell(shapes);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <cstdint>
 #include <string>
 #include <vector>
 
@@ -44,6 +45,8 @@ struct Context {
   const Template *from = nullptr;
   const Template *to = nullptr;
   const RuleTable *rules = nullptr;
+  bool npcBand = false;  // the target row's npc band is drawn, since the cell has a poly cut
+  size_t npcHeldBelow = SIZE_MAX;  // the y pass holds the cuts of lower shape index to the band
   std::vector<DeviceTarget> targets;
   std::vector<Device> devices;
   std::vector<Label> labels;

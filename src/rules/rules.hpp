@@ -60,8 +60,9 @@ constexpr Coord kNpcSpacing = 270;
 constexpr Coord kNpcToDiffCut = 90;
 constexpr Coord kNpcReach = kNpcSpacing + 2 * kNpcGrowth;  // between two poly cuts
 
-// A poly cut keeps its npc half of npc.2 from the outline, so that npc of two neighbours in any
-// flip keeps npc.2 too. The template's licon keep-out is meant for diff and tap cuts.
+// On a row without an npc band, a poly cut keeps its npc half of npc.2 from the outline, so that the
+// npc of two neighbours in any flip keeps npc.2 too. Where the band is drawn, it holds every cut's npc
+// and merges with the neighbour's band, so the template's licon keep-out is enough.
 constexpr Coord kPolyCutKeepOut = kNpcSpacing / 2 + kNpcGrowth;
 
 // The kit's periphery rules for diff, tap, poly, licon, li1, mcon and met1 (src/rules/sky130.cpp).

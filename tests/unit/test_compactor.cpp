@@ -269,10 +269,10 @@ TEST(Retarget, ASchematicWithoutTheLayoutDeviceIsBadInput) {
   }
 }
 
-// POLY CUTS AT THE OUTLINE
-// The buffer's A cut is drawn 0.37 um from the right edge and the x pass packs it toward that edge.
-// Magic grows npc 0.1 um around the cut, so the cut stops 0.235 um from the outline, where the npc of
-// two flipped copies is exactly npc.2 apart. The template's licon keep-out alone would give 0.10 um.
+// NPC BAND
+// Every poly cut sits inside the target row's npc band with licon.15's 0.1 um of npc around it, and
+// every diff and tap cut keeps licon.13 from the band, so the npc that Magic grows lies inside the
+// band. The band meets a neighbour's across the abutment, so a poly cut needs only the licon keep-out.
 Subckt bufferTarget() {
   Subckt target;
   target.name = "kr408__buf_2";
@@ -286,31 +286,7 @@ Subckt bufferTarget() {
   return target;
 }
 
-TEST(Retarget, APolyCutKeepsItsNpcHalfOfNpc2FromTheOutline) {
-  Rows rows;
-  Cell source = readMag(kRoot + "/cells/kr272/kr272__buf_2.mag");
-  RetargetResult result = retargetCell(source, rows.from, rows.to, bufferTarget(), sky130Rules());
-  const Box &outline = result.cell.outline;
-  Coord closest = outline.width();
-  int cuts = 0;
-  for (const auto &rect : result.cell.rects) {
-    if (rect.layer != Layer::Licon || rect.role != Role::PolyCut) continue;
-    ++cuts;
-    closest = std::min({closest, rect.box.x0, outline.x1 - rect.box.x1, rect.box.y0, outline.y1 - rect.box.y1});
-  }
-  EXPECT_EQ(cuts, 2);
-  EXPECT_GT(kPolyCutKeepOut, rows.to.keepOutOf(Layer::Licon));
-  EXPECT_EQ(closest, kPolyCutKeepOut);
-  EXPECT_EQ(kPolyCutKeepOut, 235);
-}
-
-// NPC ACROSS AN ABUTMENT
-// The C-element's pad cuts sit 0.18 um from either edge of its source, which draws a full-width npc band.
-// Magic grows 0.1 um of npc around each cut of the output, so a cut within 0.235 um of the edge would
-// leave less than npc.2 (0.27 um) between its npc and a neighbour's.
-TEST(Retarget, PolyCutsKeepTheirNpcHalfOfNpc2FromTheOutline) {
-  Rows rows;
-  Cell source = readMag(kRoot + "/cells/kr272/kr272__ce2_1.mag");
+Subckt celementTarget() {
   Subckt target;
   target.name = "kr408__ce2_1";
   target.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
@@ -318,20 +294,99 @@ TEST(Retarget, PolyCutsKeepTheirNpcHalfOfNpc2FromTheOutline) {
                     {"XMN2", "Y", "B", "n1", "VNB", "nfet_01v8_lvt", 1160, 150, 1, 0},
                     {"XMP1", "p1", "A", "VPWR", "VPB", "pfet_01v8", 1410, 150, 1, 0},
                     {"XMP2", "Y", "B", "p1", "VPB", "pfet_01v8", 1410, 150, 1, 0}};
-  RetargetResult result = retargetCell(source, rows.from, rows.to, target, sky130Rules());
-  const Cell &cell = result.cell;
+  return target;
+}
 
-  Coord closestCut = cell.outline.width();
+// The least distance of a poly cut from the left or right edge.
+Coord closestPolyCut(const Cell &cell) {
+  Coord closest = cell.outline.width();
   for (const auto &rect : cell.rects)
     if (rect.layer == Layer::Licon && rect.role == Role::PolyCut)
-      closestCut = std::min({closestCut, rect.box.x0, cell.outline.x1 - rect.box.x1});
-  EXPECT_EQ(closestCut, 235);
+      closest = std::min({closest, rect.box.x0, cell.outline.x1 - rect.box.x1});
+  return closest;
+}
 
+void expectCutsHeldToTheBand(const Cell &cell, const Template &row, int polyCuts) {
+  const Box band{cell.outline.x0, row.npc.low, cell.outline.x1, row.npc.high};
+  int found = 0;
+  for (const auto &rect : cell.rects) {
+    if (rect.layer != Layer::Licon) continue;
+    if (rect.role == Role::PolyCut) {
+      ++found;
+      EXPECT_GE(rect.box.y0 - band.y0, kNpcGrowth) << formatBox(rect.box);
+      EXPECT_GE(band.y1 - rect.box.y1, kNpcGrowth) << formatBox(rect.box);
+    } else {
+      EXPECT_TRUE(rect.box.y1 + kNpcToDiffCut <= band.y0 || rect.box.y0 - kNpcToDiffCut >= band.y1) << formatBox(rect.box);
+    }
+  }
+  EXPECT_EQ(found, polyCuts);
   std::vector<Box> npc = generateNpc(cell);
-  ASSERT_FALSE(npc.empty());
-  Coord closestNpc = cell.outline.width();
-  for (const auto &box : npc) closestNpc = std::min({closestNpc, box.x0, cell.outline.x1 - box.x1});
-  EXPECT_EQ(closestNpc, 135);
+  EXPECT_FALSE(npc.empty());
+  for (const auto &box : npc) EXPECT_EQ(box.unite(band), band) << formatBox(box);
+}
+
+TEST(Retarget, EveryPolyCutOfTheBufferSitsInTheNpcBand) {
+  Rows rows;
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__buf_2.mag");
+  RetargetResult result = retargetCell(source, rows.from, rows.to, bufferTarget(), sky130Rules());
+  expectCutsHeldToTheBand(result.cell, rows.to, 2);
+  EXPECT_GE(closestPolyCut(result.cell), rows.to.keepOutOf(Layer::Licon));
+}
+
+// The C-element's pad cuts sit 0.18 um from either edge of its source. Beside the band they keep the
+// licon keep-out of 0.10 um rather than 0.235 um, and the cell is three sites wide, as on the source row.
+TEST(Retarget, EveryPolyCutOfTheCElementSitsInTheNpcBand) {
+  Rows rows;
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__ce2_1.mag");
+  RetargetResult result = retargetCell(source, rows.from, rows.to, celementTarget(), sky130Rules());
+  expectCutsHeldToTheBand(result.cell, rows.to, 2);
+  EXPECT_GE(closestPolyCut(result.cell), rows.to.keepOutOf(Layer::Licon));
+  EXPECT_LT(closestPolyCut(result.cell), kPolyCutKeepOut);
+  EXPECT_EQ(result.cell.outline.width(), 3 * rows.to.siteWidth);
+}
+
+// A row without the band keeps each poly cut's npc half of npc.2 from the outline instead. The
+// buffer's A cut is packed toward the right edge and stops 0.235 um from it.
+TEST(Retarget, WithoutAnNpcBandAPolyCutKeepsHalfOfNpc2FromTheOutline) {
+  Rows rows;
+  rows.to.npc = {};
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__buf_2.mag");
+  RetargetResult result = retargetCell(source, rows.from, rows.to, bufferTarget(), sky130Rules());
+  EXPECT_EQ(closestPolyCut(result.cell), kPolyCutKeepOut);
+  EXPECT_EQ(kPolyCutKeepOut, 235);
+}
+
+// The inverter's A pin sits on its poly cut, so the cut's centre lies on a track (y 1.87 um) and its
+// bottom at 1.785 um. A band from 1.685 um holds it with 0.1 um of npc below; 5 nm higher it cannot,
+// and the message names the cut by its source line.
+TEST(Retarget, APolyCutAtTheFootOfTheNpcBandFits) {
+  Rows rows;
+  rows.to.npc = {1685, 2255};
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__inv_1.mag");
+  RetargetResult result = retargetCell(source, rows.from, rows.to, inverterTarget(1160, 1410), sky130Rules());
+  expectCutsHeldToTheBand(result.cell, rows.to, 1);
+  for (const auto &rect : result.cell.rects) {
+    if (rect.layer == Layer::Licon && rect.role == Role::PolyCut) {
+      EXPECT_EQ(rect.box.y0, 1785);
+    }
+  }
+}
+
+TEST(Retarget, APolyCutThatCannotSitInTheNpcBandIsNamed) {
+  Rows rows;
+  rows.to.npc = {1690, 2255};
+  Cell source = readMag(kRoot + "/cells/kr272/kr272__inv_1.mag");
+  try {
+    retargetCell(source, rows.from, rows.to, inverterTarget(1160, 1410), sky130Rules());
+    FAIL() << "the inverter was retargeted";
+  } catch (const Error &error) {
+    std::string text = error.what();
+    EXPECT_EQ(error.id(), 811);
+    EXPECT_EQ(error.exitCode(), kExitInfeasible);
+    EXPECT_NE(text.find("kr272__inv_1.mag:72: poly cut (0.520 1.105) (0.690 1.275)"), std::string::npos) << text;
+    EXPECT_NE(text.find("npc band of kr408 (y 1.690 to 2.255 um)"), std::string::npos) << text;
+    EXPECT_NE(text.find("licon.15"), std::string::npos) << text;
+  }
 }
 
 // CONTACT FILL

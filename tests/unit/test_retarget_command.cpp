@@ -72,6 +72,12 @@ TEST(RetargetCommand, WritesAllThreeFilesWithTheTemplatesOnTop) {
   std::getline(report, second);
   std::getline(report, third);
   EXPECT_EQ(third, "## source template");
+
+  std::ifstream layout(output / "kr408__inv_1.mag");
+  std::string line, band;
+  while (std::getline(layout, line))
+    if (line.rfind("string MASKHINTS_NPC ", 0) == 0) band = line;
+  EXPECT_EQ(band, "string MASKHINTS_NPC 0 317 276 451") << "the npc band across the cell";
   fs::remove_all(output);
 }
 

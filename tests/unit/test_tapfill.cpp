@@ -90,6 +90,7 @@ TEST(Fill, CarriesTheTemplateBands) {
   EXPECT_EQ(only(cell, Layer::Lvtn), (Box{0, -190, 460, 1675}));
   EXPECT_EQ(only(cell, Layer::Standardc), (Box{0, 0, 460, 4080}));
   EXPECT_TRUE(boxes(cell, Layer::Hvtp).empty());
+  EXPECT_TRUE(boxes(cell, Layer::Npc).empty()) << "no poly cut, so no npc band";
   EXPECT_TRUE(boxes(cell, Layer::Tap).empty());
   EXPECT_TRUE(boxes(cell, Layer::Diff).empty());
   EXPECT_EQ(cell.properties.at("LEFclass"), "CORE SPACER");
@@ -180,6 +181,7 @@ TEST(Tap, ImplantsStopShortOfTheLogicBands) {
   EXPECT_EQ(psdm[1], (Box{0, 3890, 460, 4270}));
   EXPECT_EQ(only(cell, Layer::Nwell), (Box{-190, 2000, 650, 4270}));
   EXPECT_EQ(only(cell, Layer::Lvtn), (Box{0, -190, 460, 1675}));
+  EXPECT_TRUE(boxes(cell, Layer::Npc).empty()) << "no poly cut, so no npc band";
 }
 
 // TAP ROOM LIMITS

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <array>
+#include <cstdint>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -14,10 +15,14 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include "cells/row.hpp"
+#include "compact/compactor.hpp"
 #include "geometry/errors.hpp"
 #include "io/gds.hpp"
 #include "io/mag.hpp"
 #include "io/npc.hpp"
+#include "io/spice.hpp"
+#include "rules/rules.hpp"
 #include "template/template.hpp"
 
 namespace kinrow {
@@ -224,6 +229,33 @@ std::vector<std::pair<int, std::string>> gdsRecords(const std::string &bytes) {
   return records;
 }
 
+// Boxes of one GDS layer, from the BOUNDARY records of five points that the writer streams.
+std::vector<Box> gdsBoxes(const std::string &bytes, int layer, int datatype) {
+  std::vector<Box> found;
+  int currentLayer = -1, currentType = -1;
+  auto word = [](const std::string &payload, size_t at) {
+    return static_cast<std::int16_t>((static_cast<unsigned char>(payload[at]) << 8) |
+                                     static_cast<unsigned char>(payload[at + 1]));
+  };
+  auto number = [](const std::string &payload, size_t at) {
+    std::uint32_t bits = 0;
+    for (size_t index = 0; index < 4; ++index) bits = (bits << 8) | static_cast<unsigned char>(payload[at + index]);
+    return static_cast<Coord>(static_cast<std::int32_t>(bits));
+  };
+  for (const auto &[type, payload] : gdsRecords(bytes)) {
+    if (type == 0x0D02) currentLayer = word(payload, 0);
+    if (type == 0x0E02) currentType = word(payload, 0);
+    if (type != 0x1003 || currentLayer != layer || currentType != datatype || payload.size() != 40) continue;
+    Box box{number(payload, 0), number(payload, 4), number(payload, 0), number(payload, 4)};
+    for (size_t point = 1; point < 5; ++point) {
+      Coord x = number(payload, 8 * point), y = number(payload, 8 * point + 4);
+      box = {std::min(box.x0, x), std::min(box.y0, y), std::max(box.x1, x), std::max(box.y1, y)};
+    }
+    found.push_back(box);
+  }
+  return found;
+}
+
 // GEOMETRY EQUALITY
 TEST(Writers, MagicStreamsTheMagToTheSameGds) {
   Scratch scratch;
@@ -366,6 +398,53 @@ TEST(Writers, StackedLiconAndMconStreamTheSame) {
   const CommandResult check =
       runCommand(std::string(KINROW_SOURCE_DIR) + "/tests/xor/xor_check.sh " + scratch.directory() + " stacked");
   EXPECT_EQ(check.status, 0) << check.output;
+}
+
+// Magic streams the MASKHINTS_NPC band together with the npc that it grows around the poly cut. The
+// band covers only the top of the cut's npc (y 1.375 to 1.745 um), so the GDS holds their union.
+TEST(Writers, NpcBandStreamsWithTheCutsNpc) {
+  Scratch scratch;
+  Cell cell = testCell();
+  cell.name = "npcband";
+  cell.rects.push_back(rect(Layer::Npc, {0, 1550, 1100, 1850}));
+  writeGds(cell, scratch.file("npcband.gds"));
+  writeMag(cell, testRow(), scratch.file("npcband.mag"));
+  EXPECT_EQ(magLines(readText(scratch.file("npcband.mag")), "string MASKHINTS_NPC"),
+            std::vector<std::string>{"string MASKHINTS_NPC 0 310 220 370"});
+  EXPECT_EQ(gdsBoxes(readText(scratch.file("npcband.gds")), 95, 20),
+            (std::vector<Box>{{0, 1550, 1100, 1850}, {325, 1375, 695, 1550}}));
+
+  const CommandResult check =
+      runCommand(std::string(KINROW_SOURCE_DIR) + "/tests/xor/xor_check.sh " + scratch.directory() + " npcband");
+  EXPECT_EQ(check.status, 0) << check.output;
+  EXPECT_NE(check.output.find("PASS npcband"), std::string::npos) << check.output;
+}
+
+// A retargeted cell with poly cuts carries the row's npc band across its width, as MASKHINTS_NPC in the
+// .mag, and its GDS npc is the band alone, since every cut's npc lies inside it.
+TEST(Writers, RetargetedCellsCarryTheNpcBand) {
+  const std::string root = KINROW_SOURCE_DIR;
+  const Template from = loadTemplate(root + "/templates/kr272.toml");
+  const Template to = loadTemplate(root + "/templates/kr408.toml");
+  for (const std::string name : {"buf_2", "ce2_1"}) {
+    Scratch scratch;
+    const std::string cellName = "kr408__" + name;
+    const std::string schematic = root + "/views/kr408/spice/" + cellName + ".spice";
+    const std::vector<Subckt> subckts = readSpice(schematic);
+    const Subckt &target = findSubckt(subckts, cellName, schematic);
+    Cell cell = retargetCell(readMag(root + "/cells/kr272/kr272__" + name + ".mag"), from, to, target, sky130Rules()).cell;
+    cell.name = cellName;
+    addRowBands(cell, to);
+    writeGds(cell, scratch.file(cellName + ".gds"));
+    writeMag(cell, to, scratch.file(cellName + ".mag"));
+
+    const Coord width = cell.outline.width();
+    EXPECT_EQ(magLines(readText(scratch.file(cellName + ".mag")), "string MASKHINTS_NPC"),
+              std::vector<std::string>{"string MASKHINTS_NPC 0 317 " + std::to_string(width / 5) + " 451"})
+        << name;
+    EXPECT_EQ(gdsBoxes(readText(scratch.file(cellName + ".gds")), 95, 20), (std::vector<Box>{{0, 1585, width, 2255}}))
+        << name;
+  }
 }
 
 TEST(Writers, MagCarriesHeaderPropertiesAndPortsInOrder) {
