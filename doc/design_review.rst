@@ -6,8 +6,8 @@ cases through it with only the requirements and the plan at hand. The row gives 
 the plan and the test or run that covers it. Rows S1 to S5 come from a second reading of the plan,
 in which nothing was simulated. Rows P1 to P5 come from the first look at landed work (source cells
 drawn in the kit's style, random edits of a source, the tool's reports), and rows C3 to C5 from a
-review of the changes that followed, with P5 and C2 added as their work landed. C1 comes with later
-work. Where the part that a row concerns is not built yet, the row says so and the case stands in
+review of the changes that followed, with P5 and C2 added as their work landed. P6 came from
+signoff's abutment check on the first buffer and C-element. C1 comes with later work. Where the part that a row concerns is not built yet, the row says so and the case stands in
 signoff/pending.
 
 .. list-table::
@@ -190,6 +190,20 @@ signoff/pending.
        1c3d02c, and 0 of 134 at commit 14d7b48; ``make mutants SEED=2027 COUNT=600`` at the same
        commit gave 0 of 133. The kit probe (224 hd cells, kept out of the project) retargets the same
        214 cells as before these checks.
+   * - P6
+     - kr408__buf_2 and kr408__ce2_1 from kr272 sources drawn with their pad cuts 0.18 um from
+       the edge: the cut kept only the 0.10 um licon keep-out, so the npc that Magic grows around
+       it came within 0.085 um of the outline, and signoff's abutment check failed npc.2 between
+       flipped copies. Holding each cut 0.235 um from the edge passed, but widened ce2_1 from 3
+       to 5 sites and cgce2_1 from 6 to 7.
+     - major
+     - As in the kit's cells, the kr408 template has a full-width npc band (y 1.585 to 2.255 um),
+       drawn in every cell with a poly cut. The y pass holds every poly cut 0.1 um inside it
+       (KR-0811 for one that cannot fit), so neighbours' npc merges and a poly cut keeps only the
+       licon keep-out.
+     - Unit tests of the band in the template, the compactor and both writers; signoff abutment
+       on every kr408 cell; ce2_1 is 3 sites and cgce2_1 6 in ``make test`` at the commit named
+       in doc/results.md.
    * - C2
      - The 2-core column of the CI budget added up to 76 min against the 60-min limit, and a later
        CI machine may have only 2 cores.
