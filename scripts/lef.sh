@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# Magic has crashed now and then (SIGSEGV in lef write, after its MASKHINTS warnings) on a cell that
-# it writes fine on the next run. The crashes came while several Magic processes wrote LEF at once
-# (20 of 204 runs with three at a time, none of 51 run one at a time, in the mutant score runs), so
-# LEF writes take turns on a lock in build/, and a crash is still retried once; a second failure
-# stands.
+# Magic's `lef write -hide` reads uninitialised memory (valgrind shows it in lefWriteMacro on
+# GeoClip and DBPaint, for the kit's own sky130_fd_sc_hd__fill_1 too) and now and then stops with
+# SIGSEGV on a cell that it writes fine on the next run. Under make, 6 of 20 runs of one cell
+# crashed at one time and none of 20 at another. LEF writes take turns on a lock in build/, and a
+# crash is retried up to four more times; any other failure, or a fifth crash, stands. signoff's
+# lef and rebuilt checks judge every LEF that comes out.
 set -u
 [[ $# -eq 3 ]] || { echo "usage: $0 MAG_FOLDER CELL LEF_FOLDER" >&2; exit 2; }
 mkdir -p "$3"
@@ -14,12 +15,12 @@ run() {
   flock "$lock" magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" scripts/lef.tcl "$@" \
     >"$log" 2>&1
 }
-run "$@" && exit 0
-status=$?
-if [[ $status -ge 128 ]]; then
-  echo "lef.sh: Magic stopped with signal $((status - 128)) on $2, retrying once" >&2
+status=0
+for attempt in 1 2 3 4 5; do
   run "$@" && exit 0
   status=$?
-fi
+  [[ $status -ge 128 ]] || break
+  echo "lef.sh: Magic stopped with signal $((status - 128)) on $2 (attempt $attempt of 5)" >&2
+done
 echo "lef.sh: no LEF for $2 (exit $status, see $log)" >&2
 exit "$status"
