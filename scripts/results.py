@@ -50,12 +50,14 @@ def cells_of(figures):
 
 
 def delay_table(figures, cells, load, label, ratio):
-    lines = [f"| cell | corner | kr272 rise | kr272 fall | kr408 rise | kr408 fall | {label} |",
-             "| --- | --- | --- | --- | --- | --- | --- |"]
+    lines = [f"| cell | corner | kr272 input slew | kr272 rise | kr272 fall | kr408 input slew | kr408 rise | "
+             f"kr408 fall | {label} |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for cell in cells:
         for corner in CORNERS:
             row = [cell, corner]
             for side in ("kr272", "kr408"):
+                row.append(value(figures, corner, f"{cell}_{side}_{load}_input_slew_ps"))
                 for edge in ("rise", "fall"):
                     row.append(value(figures, corner, f"{cell}_{side}_{load}_{edge}_ps"))
             row.append(value(figures, corner, f"{ratio}{cell}", 3))
@@ -81,7 +83,10 @@ def main():
             "Each cell is driven from a 50 ps ramp through one extracted sky130_fd_sc_hd__inv_1, on the "
             "netlists that `signoff extract` writes, with the kit's models at each corner. Delays are in ps "
             "at 50% of the supply, and each ratio is the larger of the rise and fall ratios of kr408 over "
-            f"kr272. Every figure below comes from {run}.", "",
+            f"kr272. The input slew is the cell's own input rising from 20 to 80% of the supply, as the "
+            "kit's inv_1 drives it. A larger input capacitance slows that edge, and a cell whose switching point lies "
+            "well below half the supply (a wide lvt nMOS) starts to fall early, which gives a short fall "
+            f"delay. Every figure below comes from {run}.", "",
             "### 5 fF load", ""]
     text += delay_table(figures, cells, "5fF", "kr408 / kr272", "ratio_")
     text += ["", "### Fan-out of 4", "",
