@@ -11,6 +11,7 @@ TARGET_ROW := kr408
 CELLS := inv_1 inv_4 buf_2 ce2_1 cgce2_1
 ROW_CELLS := tap_1 fill_1 fill_2
 KIT_CELLS := inv_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
 
 TOOL := build/tool/kinrow
 STEP := scripts/step.sh
@@ -25,7 +26,7 @@ TARGET_LEF := $(CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef) \
               $(ROW_CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef)
 SOURCE_LEF := $(CELLS:%=build/$(SOURCE_ROW)/lef/$(SOURCE_ROW)__%.lef)
 
-.PHONY: all tool library retarget views extracted test unit xor signoff styles bench mutants clean
+.PHONY: all tool library retarget views extracted characterise test unit xor signoff styles bench mutants clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -74,15 +75,27 @@ build/$(SOURCE_ROW)/lef/$(SOURCE_ROW)__%.lef: cells/$(SOURCE_ROW)/$(SOURCE_ROW)_
 	scripts/lef.sh cells/$(SOURCE_ROW) $(SOURCE_ROW)__$* $(@D)
 
 # Copies the rebuilt views over the committed ones; signoff's rebuilt check holds them equal.
-views: library
+views: library characterise
 	cp build/views/$(TARGET_ROW)/spice/*.spice views/$(TARGET_ROW)/spice/
 	cp build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__*.lef views/$(TARGET_ROW)/lef/
+	mkdir -p views/$(TARGET_ROW)/lib views/$(TARGET_ROW)/verilog
+	cp build/views/$(TARGET_ROW)/lib/*.lib views/$(TARGET_ROW)/lib/
+	cp build/views/$(TARGET_ROW)/verilog/*.v views/$(TARGET_ROW)/verilog/
 
 # EXTRACTED NETLISTS
 # The compare bench reads the source row and the kit's cells as signoff extracts them.
 extracted: library
 	signoff extract signoff/$(SOURCE_ROW).toml
 	signoff extract signoff/$(TARGET_ROW).toml $(CELLS:%=$(TARGET_ROW)__%) $(KIT_CELLS:%=sky130_fd_sc_hd__%)
+
+# LIBERTY AND VERILOG
+# One ngspice process per cell and corner on the extracted netlists. The Verilog models take their
+# delays from the typical corner's Liberty.
+characterise: extracted
+	$(PYTHON) char/characterise.py --corners $(CORNERS) --out build/views/$(TARGET_ROW)/lib --work build/char --jobs $(JOBS)
+	rm -rf build/views/$(TARGET_ROW)/verilog
+	$(PYTHON) char/verilog.py --lib build/views/$(TARGET_ROW)/lib/$(TARGET_ROW)__$(firstword $(CORNERS)).lib \
+	  --out build/views/$(TARGET_ROW)/verilog
 
 # TESTS
 unit: tool
@@ -91,7 +104,7 @@ unit: tool
 xor: library
 	tests/xor/xor_check.sh build/$(TARGET_ROW)/out $(CELLS:%=$(TARGET_ROW)__%) $(ROW_CELLS:%=$(TARGET_ROW)__%)
 
-signoff: extracted
+signoff: characterise
 	signoff run signoff/$(SOURCE_ROW).toml --only drc,abutment,lvs,pex,original
 	signoff run signoff/$(TARGET_ROW).toml
 
@@ -104,6 +117,8 @@ test:
 	$(STEP) signoff-$(SOURCE_ROW) signoff run signoff/$(SOURCE_ROW).toml --only drc,abutment,lvs,pex,original
 	$(STEP) extracted $(MAKE) --no-print-directory extracted
 	$(STEP) compare-check $(PYTHON) tests/compare/second_simulation.py
+	$(STEP) characterise $(MAKE) --no-print-directory characterise
+	$(STEP) char-check $(PYTHON) tests/char/second_simulation.py
 	$(STEP) signoff-$(TARGET_ROW) signoff run signoff/$(TARGET_ROW).toml
 	$(STEP) styles $(MAKE) --no-print-directory styles
 	@echo "open items (signoff/pending):"

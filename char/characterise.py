@@ -477,8 +477,8 @@ def edge_figures(waves, window, vdd, pin):
 
 
 def input_charge(waves, window, pin):
-    """Charge into an input pin while its ramp lasts."""
-    return -integral(waves["time"], waves[f"i(v{pin.lower()})"], window.start, window.start + window.ramp)
+    """Charge into an input pin from the start of its ramp until the output has settled."""
+    return -integral(waves["time"], waves[f"i(v{pin.lower()})"], window.start, window.end)
 
 
 def pull_charge(waves, start, stop):

@@ -12,14 +12,14 @@ On a fresh machine, from the project's root:
 
 ```
 make        # builds kinrow and the kr408 library (layouts, LEF, target schematics)
-make test   # unit tests, a rebuild from source, the .mag/GDS XOR, both signoff runs and the style cases
+make test   # unit tests, a rebuild from source, the .mag/GDS XOR, characterisation, both signoff runs and the style cases
 ```
 
 `.ci/run` installs the Debian packages that the build uses (cmake, g++, ccache, libboost-graph-dev,
 libtomlplusplus-dev, libcli11-dev, libgtest-dev) and calls `make test`. `make bench` prints the
 retarget time of every cell, of the whole library and of every style case with its constraint
-count. `make views` copies the rebuilt LEF and target schematics over the committed ones in
-views/kr408/.
+count. `make views` copies the rebuilt LEF, target schematics, Liberty and Verilog over the
+committed ones in views/kr408/.
 
 `make mutants SEED=7 COUNT=600` draws COUNT random edits of cells/kr272/kr272__inv_1.mag, each of
 one to three body lines deleted, duplicated, garbled or cut off. Every distinct source is retargeted
@@ -161,6 +161,44 @@ input slew and energy at tt_025C_1v80 against a separately written ngspice deck 
 are measured in Python, within 3%, and the three inv_1 areas against their site counts.
 `scripts/results.py --commit C` writes doc/results.md from the logs of the last kr408 signoff run.
 
+## Liberty and Verilog
+
+`make characterise` writes the kr408 Liberty files for tt_025C_1v80 and ss_100C_1v60 (the
+specification's corners, read from signoff/kr408.limits.toml) into build/views/kr408/lib/, and the
+Verilog models into build/views/kr408/verilog/. char/characterise.py runs one ngspice process per
+cell and corner, at most `nproc` at once, on the netlists that `signoff extract` writes, with the
+kit's combined models. Each process runs all of its cell's transients from one `.control` block
+and the script reads the waveforms that ngspice writes. char/kr408.toml lists the cells, their
+functions and their load index. The step prints its wall time and the CPU time of its ngspice
+processes for each corner.
+
+| figure | how it is measured |
+| --- | --- |
+| input drive | a linear ramp from an ideal source; the slew index is its 20% to 80% time |
+| delay, slew | input 50% to output 50%; output 20% to 80%; 5 x 5 tables of slew (10 ps to 1.5 ns) by load |
+| side state | every state of the other inputs that makes the edge; the slowest one per table entry |
+| internal energy | supply energy from the start of the input ramp until the output has settled, less leakage over that time, and less C V^2 of the load on a rising output |
+| pin capacitance | charge into the pin from the start of its ramp until the output has settled, over the supply, averaged over every state and edge at the lightest load and sharpest slew |
+| leakage | DC power from every source, inputs included, for each input state; the cell's figure is the mean |
+| three-state capacitance | charge from a source that sweeps the output 0 to 1.8 V and back in every state that leaves it undriven |
+| disable delay | input 50% to where the current that holds the output at half the supply falls to 10% of its value |
+
+The C-elements are three-state in Liberty, as the plan asks. ce2_1 has function `!A` with
+three_state `A^B`, and cgce2_1 has three_state `!CK | CKN | (A^B)`. An output that is enabled
+starts at the rail it leaves: before each such edge a switch pulls it there and opens 20 ps before
+the input moves. CK and CKN switch together and are declared a legal pair in signoff/kr408.toml,
+so the CKN arcs carry the CK tables. A disable arc has no output slew, and its delay depends only
+on the input slew. Energy of inputs that move without moving the output is not characterised.
+
+char/verilog.py writes one model per cell (views/kr408/verilog/CELL.v), whose logic is Liberty's
+function and three_state and whose specify delays are entries of the typical corner's tables, and
+the simulation view kr408_sim.v. In the simulation view each C-element is a sequential UDP that
+keeps its last driven value while its inputs differ, because a model that drives z makes every
+waiting stage of a Muller pipeline read x. `make views` copies the Liberty and Verilog files over
+the committed ones, and signoff's rebuilt check holds them equal. tests/char/second_simulation.py,
+a step of `make test`, compares one delay, one energy, one disable delay and the three-state
+capacitance with separately written ngspice decks.
+
 ## Folders
 
 | folder | contents |
@@ -169,7 +207,8 @@ are measured in Python, within 3%, and the three inv_1 areas against their site 
 | templates/ | kr272.toml, kr408.toml |
 | cells/kr272/ | source layouts and schematics |
 | cells/kr408/ | schematics of the tap and fill cells |
-| views/kr408/ | committed LEF and target schematics, generated and held equal to the rebuilt ones |
+| views/kr408/ | committed LEF, Liberty, Verilog and target schematics, generated and held equal to the rebuilt ones |
+| char/ | the characteriser, its cell list and the Verilog generator |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 | tests/ | unit tests, test cases, fixtures, the XOR check, the mutant score's tests and the planted faults |
 | benches/ | the compare bench |
