@@ -564,9 +564,12 @@ def module_ports(cell):
         lines.append("`ifdef USE_POWER_PINS")
         if signals:
             lines.append("    ,")
-        for number, name in enumerate(cell.power_pins):
-            comma = "," if number < len(cell.power_pins) - 1 else ""
-            lines.append(f"    inout  wire {name}{comma}")
+        # The kit's own models take the supplies as inputs, in this order.
+        known = ["VPWR", "VGND", "VPB", "VNB"]
+        supplies = sorted(cell.power_pins, key=lambda name: (known.index(name) if name in known else len(known), name))
+        for number, name in enumerate(supplies):
+            comma = "," if number < len(supplies) - 1 else ""
+            lines.append(f"    input  wire {name}{comma}")
         lines.append("`endif")
     return [f"module {cell.name} ("] + lines + [");"]
 

@@ -99,14 +99,14 @@ signoff/pending.
      - major
      - Each gate group gets its own two-inverter clock buffer, so both phases are local. A falling
        edge with D opposite to Q is tested at the slowest tabulated CLK slew at both corners.
-     - Not built yet: the flip-flops (pending row ``kr408:review:slow_clock_fall``).
+     - Not built yet: the flip-flops (pending row ``kinrow:review:slow_clock_fall``).
    * - S2
      - A hold time found from clock-to-Q accepts storage nodes isolated at about 1.0 V, which
        leakage then takes through the threshold well within 1 us.
      - major
      - The setup and hold bisection also requires every floating node to settle at its level, and
        retention is run once with D changing exactly at the Liberty limits.
-     - Not built yet: characterisation and the flip-flops (``kr408:review:half_written_nodes``).
+     - Not built yet: characterisation and the flip-flops (``kinrow:review:half_written_nodes``).
    * - S3
      - A strike on the shared data node or QM drives it below ground, opens the slave's nMOS gates
        and discharges every storage node, while a bench with D opposite to the stored value cannot
@@ -114,20 +114,23 @@ signoff/pending.
      - major
      - Every strike runs with D equal and opposite to the stored value, and each storage gate has
        its own buffer.
-     - Not built yet: the flip-flops and the injection study (``kr408:review:shared_node_strike``).
+     - Not built yet: the flip-flops and the injection study (``kinrow:review:shared_node_strike``).
    * - S4
      - Scalar setup and hold times from one slew let STA accept data that arrives 100 ps too late
        at a 1 ns data slew.
      - major
      - Setup and hold are tables over data and clock slew, with at least the corners of the delay
        table's slew range.
-     - Not built yet: characterisation (``kr408:review:scalar_constraints``).
+     - Not built yet: char/characterise.py measures the combinational and three-state cells, and
+       its setup and hold bisection comes with the flip-flops (``kinrow:review:scalar_constraints``).
    * - S5
      - The C-element's Verilog drives z when the cell holds, so a Muller pipeline simulates as x.
      - major
      - The Verilog keeps the last driven value when not driving, and Liberty keeps the three-state
        description. The pipeline netlist is simulated once.
-     - Not built yet: the C-elements (``kr408:review:c_element_hold_model``).
+     - The simulation view kr408_sim.v makes each C-element a UDP that holds its value, and
+       tests/char/test_verilog.py simulates it in Icarus across A != B and CK = 0. The Muller
+       pipeline netlist comes with the routed block (``kinrow:review:c_element_hold_model``).
    * - P1
      - A source drawn in the kit's style (pMOS fingers on one full-band diffusion, contacts in
        columns, straight field poly, or a diffusion narrower at the gate than at its contacts) exits

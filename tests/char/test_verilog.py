@@ -108,8 +108,8 @@ class Simulation(unittest.TestCase):
     def test_port_order(self):
         text = (self.output / "kr408__cgce2_1.v").read_text()
         ports = [line.split()[-1].rstrip(",") for line in text.splitlines() if " wire " in line]
-        self.assertEqual(ports, ["Y", "A", "B", "CK", "CKN", "VGND", "VNB", "VPB", "VPWR"])
-        self.assertIn("`ifdef USE_POWER_PINS\n    ,\n    inout  wire VGND,", text)
+        self.assertEqual(ports, ["Y", "A", "B", "CK", "CKN", "VPWR", "VGND", "VPB", "VNB"])
+        self.assertIn("`ifdef USE_POWER_PINS\n    ,\n    input  wire VPWR,\n    input  wire VGND,", text)
 
     # LOGIC
 
