@@ -26,7 +26,7 @@ TARGET_LEF := $(CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef) \
               $(ROW_CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef)
 SOURCE_LEF := $(CELLS:%=build/$(SOURCE_ROW)/lef/$(SOURCE_ROW)__%.lef)
 
-.PHONY: all tool library retarget views extracted characterise test unit xor signoff styles bench mutants clean
+.PHONY: all tool library retarget views extracted characterise liberty test unit xor signoff styles bench mutants clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -92,6 +92,10 @@ extracted: library
 # One ngspice process per cell and corner on the extracted netlists. The Verilog models take their
 # delays from the typical corner's Liberty.
 characterise: extracted
+	$(MAKE) --no-print-directory liberty
+
+# The same from the netlists already extracted, as make test runs it.
+liberty:
 	$(PYTHON) char/characterise.py --corners $(CORNERS) --out build/views/$(TARGET_ROW)/lib --work build/char --jobs $(JOBS)
 	rm -rf build/views/$(TARGET_ROW)/verilog
 	$(PYTHON) char/verilog.py --lib build/views/$(TARGET_ROW)/lib/$(TARGET_ROW)__$(firstword $(CORNERS)).lib \
@@ -117,7 +121,7 @@ test:
 	$(STEP) signoff-$(SOURCE_ROW) signoff run signoff/$(SOURCE_ROW).toml --only drc,abutment,lvs,pex,original
 	$(STEP) extracted $(MAKE) --no-print-directory extracted
 	$(STEP) compare-check $(PYTHON) tests/compare/second_simulation.py
-	$(STEP) characterise $(MAKE) --no-print-directory characterise
+	$(STEP) characterise $(MAKE) --no-print-directory liberty
 	$(STEP) char-check $(PYTHON) tests/char/second_simulation.py
 	$(STEP) signoff-$(TARGET_ROW) signoff run signoff/$(TARGET_ROW).toml
 	$(STEP) styles $(MAKE) --no-print-directory styles

@@ -7,7 +7,7 @@ import itertools
 import math
 import os
 import re
-import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -360,7 +360,9 @@ def deck_text(cell, netlist, corner, runs, pdk_root, leak_states):
 
 # RUN
 def run_ngspice(deck, folder, timeout):
-    folder.mkdir(parents=True, exist_ok=True)
+    # Waves of an earlier run must not stand in for a transient that wrote nothing.
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (folder / "char.sp").write_text(deck)
     with open(folder / "char.log", "w") as log:
