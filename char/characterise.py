@@ -254,6 +254,27 @@ class Schedule:
     stop: float = 0.0
 
 
+def approach(cell, before, rail):
+    """States from one that drives the output to rail, one pin at a time, to before, never driving the other rail.
+
+    An enabled output then leaves the rail as it does in a Muller cycle, with its inner nodes charged by the cell.
+    """
+    candidates = [state for state in cell.states() if cell.out(state) == rail]
+    candidates.sort(key=lambda state: (sum(state[pin] != before[pin] for pin in cell.free),
+                                       [state[pin] for pin in cell.free]))
+    for start in candidates:
+        moved = [pin for pin in cell.free if start[pin] != before[pin]]
+        for order in itertools.permutations(moved):
+            path, state = [start], dict(start)
+            for pin in order:
+                state = {**state, pin: before[pin]}
+                path.append(state)
+            if all(cell.out(step) in (rail, "z") for step in path[1:-1]):
+                return path
+    raise CharError(f"{cell.name}: no input sequence drives {cell.output} to {rail} and then leaves it there "
+                    f"at {when_text(cell, cell.levels(before))}")
+
+
 def schedule(cell, events, slew, settle, vdd, pull_enabled=True):
     levels = cell.levels(events[0].before)
     plan = Schedule()
@@ -269,10 +290,17 @@ def schedule(cell, events, slew, settle, vdd, pull_enabled=True):
 
     for event in events:
         wanted = cell.levels(event.before)
-        if wanted != levels:
-            for pin in cell.inputs:
-                move(pin, wanted[pin], now, SET_RAMP)
-            now += SET_RAMP + settle
+        path = [event.before]
+        if event.kind == "three_state_enable":
+            path = approach(cell, event.before, 1 - event.out_after)
+        for state in path:
+            step = cell.levels(state)
+            if step != levels:
+                for pin in cell.inputs:
+                    move(pin, step[pin], now, SET_RAMP)
+                now += SET_RAMP + settle
+                levels = step
+        # The pull then only restores what coupling and charge sharing took from the held rail.
         pulled = pull_enabled and event.kind == "three_state_enable"
         if pulled:
             rail = vdd * (1 - event.out_after)
@@ -878,16 +906,22 @@ def load_config(path, limits):
         corners = {corner["name"]: corner for corner in tomllib.loads(Path(limits).read_text())["corner"]}
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         raise CharError(f"cannot read the configuration: {error}") from None
-    for key in ("library", "slews_ns", "cell"):
+    for key in ("library", "netlist", "lef", "slews_ns", "cell"):
         if key not in config:
             raise CharError(f"{path} has no {key}")
-    slews = [value * 1e-9 for value in config["slews_ns"]]
-    if len(slews) < 2 or slews != sorted(set(slews)) or slews[0] <= 0:
-        raise CharError(f"{path}: slews_ns must rise, above zero")
+
+    def rising(values, what):
+        if (not isinstance(values, list) or len(values) < 2
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in values)
+                or values != sorted(set(values)) or values[0] <= 0):
+            raise CharError(f"{path}: {what} must rise, above zero, as numbers")
+        return values
+
+    slews = [value * 1e-9 for value in rising(config["slews_ns"], "slews_ns")]
     for name, entry in config["cell"].items():
         loads = entry.get("loads_pf")
-        if loads is not None and (len(loads) < 2 or loads != sorted(set(loads)) or loads[0] <= 0):
-            raise CharError(f"{path}: loads_pf of {name} must rise, above zero")
+        if loads is not None:
+            rising(loads, f"loads_pf of {name}")
         if "function" in entry and loads is None:
             raise CharError(f"{path}: {name} has a function and no loads_pf")
     return config, corners, slews

@@ -376,6 +376,43 @@ def disable_deck(models, netlist, slew, thresholds):
     return "\n".join(lines) + "\n"
 
 
+def enable_deck(models, netlist, slew, load, thresholds):
+    """ce2_1 with Y left at a rail and then driven to the other one by A: B moves first, then A follows.
+
+    B's edge kicks the floating Y past the rail, so a switch holds Y at the rail until 20 ps before A moves,
+    which is where the Liberty tables start an enabled output.
+    """
+    rise_ramp = slew / (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"])
+    fall_ramp = slew / (thresholds["slew_upper_threshold_pct_fall"] - thresholds["slew_lower_threshold_pct_fall"])
+    window = max(rise_ramp, fall_ramp) + 2e-9
+    b_up, a_up = 0.5e-9, 1.5e-9
+    b_down = a_up + window + 1e-9
+    a_down = b_down + 1e-9
+    stop = a_down + window + 1e-9
+    step = min(max(slew / 50, 0.2e-12), 1e-12)
+    nodes = {"A": "a", "B": "b", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "Y": "y"}
+    lines = head(f"second simulation of kr408__ce2_1 enable energy, {load * 1e12:g} pF, {slew * 1e9:g} ns, tt 25 C",
+                 models, netlist)
+    lines += [f"Va a 0 PWL(0 0 {a_up:.6g} 0 {a_up + rise_ramp:.6g} {VDD} {a_down:.6g} {VDD} "
+              f"{a_down + fall_ramp:.6g} 0)",
+              f"Vb b 0 PWL(0 0 {b_up:.6g} 0 {b_up + 20e-12:.6g} {VDD} {b_down:.6g} {VDD} {b_down + 20e-12:.6g} 0)",
+              instance(netlist, "kr408__ce2_1", nodes), f"Cload y 0 {load:.6g}",
+              f"Vrail rail 0 PWL(0 {VDD} {b_down:.6g} {VDD} {b_down + 20e-12:.6g} 0)",
+              f"Vhold hold 0 PWL(0 0 {b_up + 0.1e-9:.6g} 0 {b_up + 0.12e-9:.6g} 1 {a_up - 40e-12:.6g} 1 "
+              f"{a_up - 20e-12:.6g} 0 {b_down + 0.1e-9:.6g} 0 {b_down + 0.12e-9:.6g} 1 {a_down - 40e-12:.6g} 1 "
+              f"{a_down - 20e-12:.6g} 0)",
+              "Shold y rail hold 0 holdswitch", ".model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e13",
+              f".tran 0.1p {stop:.6g} 0 {step:.3g}",
+              f".meas tran charge_fall integ i(vsupply) from={a_up:.6g} to={a_up + window:.6g}",
+              f".meas tran charge_rise integ i(vsupply) from={a_down:.6g} to={a_down + window:.6g}",
+              f".meas tran start_fall find v(y) at={a_up:.6g}",
+              f".meas tran start_rise find v(y) at={a_down:.6g}",
+              f".meas tran end_fall find v(y) at={a_up + window:.6g}",
+              f".meas tran end_rise find v(y) at={a_down + window:.6g}",
+              ".end"]
+    return "\n".join(lines) + "\n", window
+
+
 def capacitance_deck(models, netlist):
     """ce2_1 with A high and B low, so Y is undriven, and a small signal on Y at mid-rail."""
     nodes = {"A": "a", "B": "b", "VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd", "Y": "y"}
@@ -403,6 +440,11 @@ def checks(library, second):
     point = (SLEW_INDEX, LOAD_INDEX)
     enable = cell_pin(library, "kr408__ce2_1", "Y")
     group, disable = timing_table(enable, "A", "three_state_disable", "cell_rise", "kr408__ce2_1")
+    enable_rise = power_table(enable, "A", "rise_power", "kr408__ce2_1")
+    enable_fall = power_table(enable, "A", "fall_power", "kr408__ce2_1")
+    for other in (enable_rise, enable_fall):
+        if other.index_1 != rise.index_1 or other.index_2 != rise.index_2:
+            raise CheckError("the kr408__ce2_1 energy tables do not share the inverter's grid")
     if group.simple.get("when", "B") != "B":
         raise CheckError(f"the kr408__ce2_1 disable with cell_rise is for {group.simple['when']}, not B")
     rows = [("kr408__inv_1 cell_rise", rise.at(*point), second["cell_rise"], DELAY_TOLERANCE, "ps", 1e3),
@@ -413,6 +455,10 @@ def checks(library, second):
              "fJ", 1e3),
             ("kr408__inv_1 fall_power", fall_power.at(*point), second["fall_power"], EDGE_ENERGY_TOLERANCE,
              "fJ", 1e3),
+            ("kr408__ce2_1 rise_power + fall_power from A", enable_rise.at(*point) + enable_fall.at(*point),
+             second["enable_rise_power"] + second["enable_fall_power"], ENERGY_TOLERANCE, "fJ", 1e3),
+            ("kr408__ce2_1 rise_power from A", enable_rise.at(*point), second["enable_rise_power"],
+             EDGE_ENERGY_TOLERANCE, "fJ", 1e3),
             ("kr408__ce2_1 three_state_disable cell_rise", disable.at(SLEW_INDEX), second["disable"],
              DISABLE_TOLERANCE, "ps", 1e3),
             ("kr408__ce2_1 Y capacitance, driver off", numbers(enable.value("capacitance"), "capacitance")[0],
@@ -434,11 +480,14 @@ def second_figures(library, models, extracted, work):
     inverter_netlist = Path(extracted) / "kr408__inv_1.spice"
     enable_netlist = Path(extracted) / "kr408__ce2_1.spice"
     inverter_text, window = inverter_deck(models, inverter_netlist, slew, load, thresholds)
+    enable_text, enable_window = enable_deck(models, enable_netlist, slew, load, thresholds)
     decks = {"inv_1": (inverter_text, ["cell_rise", "cell_fall", "charge_rise", "charge_fall", "leak_high",
                                        "leak_low", "end_rise", "end_fall"]),
              "ce2_1_disable": (disable_deck(models, enable_netlist, disable_slew, thresholds),
                                ["held", "input", "off", "remaining"]),
-             "ce2_1_capacitance": (capacitance_deck(models, enable_netlist), ["current_imaginary"])}
+             "ce2_1_capacitance": (capacitance_deck(models, enable_netlist), ["current_imaginary"]),
+             "ce2_1_enable": (enable_text, ["charge_rise", "charge_fall", "start_rise", "start_fall",
+                                            "end_rise", "end_fall"])}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
         futures = {name: pool.submit(run_deck, Path(work) / name, text, names)
                    for name, (text, names) in decks.items()}
@@ -451,6 +500,15 @@ def second_figures(library, models, extracted, work):
     # Supply current flows out of the positive node, so the supplied charge is negative.
     fall_energy = -VDD * (inverter["charge_fall"] - inverter["leak_high"] * window)
     rise_energy = -VDD * (inverter["charge_rise"] - inverter["leak_low"] * window) - load * VDD ** 2
+    # Leakage over the window is some aJ and is left in.
+    enabled = measured["ce2_1_enable"]
+    if not (enabled["start_fall"] > 0.95 * VDD and enabled["start_rise"] < 0.05 * VDD
+            and enabled["end_fall"] < SETTLED * VDD and enabled["end_rise"] > (1 - SETTLED) * VDD):
+        raise CheckError(f"kr408__ce2_1 does not start at the rail it leaves or does not settle "
+                         f"({enabled['start_fall']:.3f}, {enabled['end_fall']:.3f}, {enabled['start_rise']:.3f} and "
+                         f"{enabled['end_rise']:.3f} V)")
+    enable_fall = -VDD * enabled["charge_fall"]
+    enable_rise = -VDD * enabled["charge_rise"] - load * VDD ** 2
     disabled = measured["ce2_1_disable"]
     if disabled["held"] < 1e-7 or disabled["remaining"] >= DISABLE_SHARE * disabled["held"]:
         raise CheckError(f"kr408__ce2_1 holds {disabled['held']:.3g} A before the disable and "
@@ -462,6 +520,7 @@ def second_figures(library, models, extracted, work):
     capacitance = -measured["ce2_1_capacitance"]["current_imaginary"] / (2 * math.pi * AC_FREQUENCY)
     return {"cell_rise": inverter["cell_rise"] * 1e9, "cell_fall": inverter["cell_fall"] * 1e9,
             "rise_power": rise_energy * 1e12, "fall_power": fall_energy * 1e12,
+            "enable_rise_power": enable_rise * 1e12, "enable_fall_power": enable_fall * 1e12,
             "disable": (disabled["off"] - disabled["input"]) * 1e9, "capacitance": capacitance * 1e12,
             "slew": slew, "load": load, "disable_slew": disable_slew}
 

@@ -541,7 +541,6 @@ class Configuration(unittest.TestCase):
         self.assertEqual(result.returncode, 1)
         self.assertIn("characterise: no cell kr408__inv_9", result.stderr)
 
-    @unittest.expectedFailure  # load_config does not ask for netlist, so a KeyError traceback comes out later
     def test_missing_netlist_key(self):
         (self.root / "kr408__fill_1.lef").write_text(LEF)
         text = "\n".join(line for line in self.head().splitlines() if not line.startswith("netlist"))
@@ -550,10 +549,18 @@ class Configuration(unittest.TestCase):
         self.assertIn("characterise: ", result.stderr)
         self.assertNotIn("Traceback", result.stderr)
 
-    @unittest.expectedFailure  # a slew that is no number ends in a TypeError traceback, not a CharError
     def test_garbled_slew(self):
         with self.assertRaises(CharError):
             self.load(self.head('["a", "b"]') + INVERTER_ENTRY)
+
+    def test_missing_lef_key(self):
+        text = "\n".join(line for line in self.head().splitlines() if not line.startswith("lef"))
+        with self.assertRaisesRegex(CharError, "has no lef"):
+            self.load(text + "\n" + INVERTER_ENTRY)
+
+    def test_garbled_load(self):
+        with self.assertRaisesRegex(CharError, "loads_pf of kr408__inv_1"):
+            self.load(self.head() + INVERTER_ENTRY.replace("0.0005", '"x"'))
 
 
 # LIBERTY FILE

@@ -82,6 +82,19 @@ library ("kr408__tt_025C_1v80") {
           values("0.029, 0.036");
         }
       }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_template") {
+          index_1("0.01, 0.05");
+          index_2("0.0005, 0.0025, 0.008");
+          values("1, 2, 3", "4, 5, 0.0126");
+        }
+        fall_power ("energy_template") {
+          index_1("0.01, 0.05");
+          index_2("0.0005, 0.0025, 0.008");
+          values("1, 2, 3", "4, 5, -0.0026");
+        }
+      }
     }
   }
 }
@@ -89,7 +102,7 @@ library ("kr408__tt_025C_1v80") {
 
 # The figures of the file above at slew index 1 and load index 2, as the second simulation would give them.
 MATCHING = {"cell_rise": 0.0644, "cell_fall": 0.0332, "rise_power": 0.0106, "fall_power": -0.00107,
-            "disable": 0.0108, "capacitance": 0.00368}
+            "enable_rise_power": 0.0126, "enable_fall_power": -0.0026, "disable": 0.0108, "capacitance": 0.00368}
 
 
 def passed(rows):
@@ -220,6 +233,8 @@ class Comparison(unittest.TestCase):
         self.assertTrue(results["kr408__inv_1 rise_power + fall_power"])
         self.assertFalse(results["kr408__inv_1 rise_power"])
         self.assertFalse(results["kr408__inv_1 fall_power"])
+        self.assertTrue(results["kr408__ce2_1 rise_power + fall_power from A"])
+        self.assertFalse(results["kr408__ce2_1 rise_power from A"])
 
     def test_doubled_figures(self):
         doubled = {name: 2 * value for name, value in MATCHING.items()}

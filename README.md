@@ -185,8 +185,11 @@ processes for each corner.
 
 The C-elements are three-state in Liberty, as the plan asks. ce2_1 has function `!A` with
 three_state `A^B`, and cgce2_1 has three_state `!CK | CKN | (A^B)`. An output that is enabled
-starts at the rail it leaves: before each such edge a switch pulls it there and opens 20 ps before
-the input moves. CK and CKN switch together and are declared a legal pair in signoff/kr408.toml,
+starts at the rail it leaves. The cell first drives it there and is then brought to the edge's side
+state one input at a time, so that its inner nodes hold what a Muller cycle leaves, and a switch
+then pulls the output back to the rail and opens 20 ps before the input moves. In a free cycle the
+other input's edge kicks the held output past the rail, and the energy of that overshoot is not in
+the tables. CK and CKN switch together and are declared a legal pair in signoff/kr408.toml,
 so the CKN arcs carry the CK tables. A disable arc has no output slew, and its delay depends only
 on the input slew. Energy of inputs that move without moving the output is not characterised.
 
@@ -196,8 +199,9 @@ the simulation view kr408_sim.v. In the simulation view each C-element is a sequ
 keeps its last driven value while its inputs differ, because a model that drives z makes every
 waiting stage of a Muller pipeline read x. `make views` copies the Liberty and Verilog files over
 the committed ones, and signoff's rebuilt check holds them equal. tests/char/second_simulation.py,
-a step of `make test`, compares one delay, one energy, one disable delay and the three-state
-capacitance with separately written ngspice decks.
+a step of `make test`, compares the inv_1 delays and energies, the ce2_1 enable energy, one
+disable delay and the three-state capacitance at one table point with separately written ngspice
+decks.
 
 ## Folders
 
