@@ -809,13 +809,9 @@ def disable_lines(cell, disables, slews_ns):
     for (related, sense), edges in sorted(groups.items()):
         lines += ["      timing () {", f"        related_pin : \"{related}\";",
                   "        timing_type : \"three_state_disable\";", f"        timing_sense : \"{sense}\";"]
-        states = {tuple(sorted(event.before.items())) for choices in edges.values() for event, _ in choices}
-        if len(states) == 1:
-            event = next(iter(edges.values()))[0][0]
-            moving = {pin for pin, _ in cell.moved(event.pin)}
-            when = when_text(cell, {p: v for p, v in cell.levels(event.before).items() if p not in moving})
-            if when:
-                lines.append(f"        when : \"{when}\";")
+        when = when_of(cell, related, edges)
+        if when:
+            lines.append(f"        when : \"{when}\";")
         for edge in (1, 0):
             if edge in edges:
                 values = [max(values[i] for _, values in edges[edge]) * 1e9 for i in range(len(slews_ns))]
