@@ -5,6 +5,10 @@ JOBS ?= $(shell nproc)
 # ccache hashes paths below the project root as relative ones, so a copy of the project in another
 # folder (signoff's fault runs) reuses the objects compiled here.
 export CCACHE_BASEDIR := $(CURDIR)
+# ccache also hashes the locale (LANG, LC_ALL and the like), which signoff's fault runs set and a plain
+# `make test` may not; it changes only the compiler's messages, so a copy built under another locale
+# takes the same objects.
+export CCACHE_SLOPPINESS := locale
 
 SOURCE_ROW := kr272
 TARGET_ROW := kr408
@@ -135,7 +139,7 @@ styles: library
 	scripts/styles.sh $(TOOL)
 	scripts/mutant_cases.sh $(TOOL)
 	signoff run signoff/styles_kr272.toml --only drc,lvs,original
-	signoff run signoff/styles.toml --only drc,lvs,original
+	signoff run signoff/styles.toml --only drc,lvs,original,abutment
 
 bench: library
 	scripts/bench.sh $(TOOL) $(SOURCE_ROW) $(TARGET_ROW) $(CELLS)

@@ -11,6 +11,7 @@
 #include "compact/constraint_graph.hpp"
 #include "compact/contact_fill.hpp"
 #include "compact/layout_check.hpp"
+#include "compact/npc_shapes.hpp"
 #include "compact/device_match.hpp"
 #include "compact/pair_sweep.hpp"
 #include "compact/polygon_rules.hpp"
@@ -55,6 +56,51 @@ void addShapeNodes(Pass &pass, const std::vector<Shape> &shapes) {
     pass.nodes.push_back({lowNode, highNode});
   }
   pass.far = pass.graph.addNode(pass.axis == Axis::X ? "cell right edge" : "row top");
+}
+
+// NPC BUMPS
+// A bump encloses its poly cut by licon.15 and no more. One joined to the core band reaches into it
+// from its own side; any other keeps npc.2 from it.
+void addBumpConstraints(Pass &pass, const std::vector<Shape> &shapes, size_t bump, size_t cut, const Context &context) {
+  ConstraintGraph &graph = pass.graph;
+  const Shape &shape = shapes[bump];
+  const int lowBump = pass.nodes[bump].first, highBump = pass.nodes[bump].second;
+  const int lowCut = pass.nodes[cut].first, highCut = pass.nodes[cut].second;
+  const std::string enclosure = "licon.15 (npc bump)";
+  const bool core = pass.axis == Axis::Y && context.npcBand;
+  const Band &band = context.to->npc;
+  if (!core || !shape.coreJoined || shape.coreSide < 0) graph.equal(lowBump, lowCut, kNpcGrowth, enclosure);
+  else graph.atLeast(lowBump, lowCut, kNpcGrowth, enclosure);
+  if (!core || !shape.coreJoined || shape.coreSide > 0) graph.equal(highCut, highBump, kNpcGrowth, enclosure);
+  else graph.atLeast(highCut, highBump, kNpcGrowth, enclosure);
+  if (!core) return;
+  if (shape.coreJoined && shape.coreSide > 0) {
+    graph.atLeast(0, lowBump, band.low, "npc bump joined to the core band");
+    graph.atLeast(lowBump, 0, -band.high, "npc bump joined to the core band");
+  } else if (shape.coreJoined) {
+    graph.atLeast(highBump, 0, -band.high, "npc bump joined to the core band");
+    graph.atLeast(0, highBump, band.low, "npc bump joined to the core band");
+  } else if (shape.coreSide > 0) {
+    graph.atLeast(0, lowBump, band.high + kNpcSpacing, "npc.2 from the core band");
+  } else {
+    graph.atLeast(highBump, 0, -(band.low - kNpcSpacing), "npc.2 from the core band");
+  }
+}
+
+// Two bumps that are npc.2 apart stay so, measured corner to corner; closer ones are joined when
+// the npc is drawn, and their join is judged with the finished cell.
+void addBumpPairs(Pass &pass, const std::vector<Shape> &shapes) {
+  std::vector<size_t> bumps;
+  for (size_t index = 0; index < shapes.size(); ++index)
+    if (shapes[index].rect.layer == Layer::Npc) bumps.push_back(index);
+  for (size_t first : bumps)
+    for (size_t second : bumps) {
+      const Box &a = shapes[first].rect.box;
+      const Box &b = shapes[second].rect.box;
+      if (low(a, pass.axis) > low(b, pass.axis) || (low(a, pass.axis) == low(b, pass.axis) && first >= second)) continue;
+      if (npcJoined(a, b) || crossGap(a, b, pass.axis) >= kNpcSpacing) continue;
+      pass.graph.atLeast(pass.nodes[first].second, pass.nodes[second].first, kNpcSpacing, "npc.2 between bumps");
+    }
 }
 
 void addShapeConstraints(Pass &pass, const std::vector<Shape> &shapes, const Context &context,
@@ -127,6 +173,10 @@ void addShapeConstraints(Pass &pass, const std::vector<Shape> &shapes, const Con
       case Kind::Pad: {
         size_t cut = static_cast<size_t>(shape.cut);
         int first = axis == Axis::X ? 0 : 2;
+        if (rect.layer == Layer::Npc) {
+          addBumpConstraints(pass, shapes, index, cut, context);
+          break;
+        }
         std::string name = "enclosure of a cut by " + std::string(layerName(rect.layer));
         graph.atLeast(lo(index), lo(cut), shape.margin[first], name);
         graph.atLeast(hi(cut), hi(index), shape.margin[first + 1], name);
@@ -145,19 +195,16 @@ void addShapeConstraints(Pass &pass, const std::vector<Shape> &shapes, const Con
     if (shape.kind != Kind::Rail) {
       Coord margin = to.keepOutOf(rect.layer);
       std::string name = "edge contract of " + std::string(layerName(rect.layer));
-      if (rect.role == Role::PolyCut && !context.npcBand && kPolyCutKeepOut > margin) {
-        margin = kPolyCutKeepOut;
-        name = "npc.2 + licon.15 at the outline";
-      }
       if (!(axis == Axis::Y && shape.railContact[0])) graph.atLeast(0, lo(index), margin, name);
       if (!(axis == Axis::Y && shape.railContact[1])) graph.atLeast(hi(index), pass.far, margin, name);
     }
 
-    // NPC BAND
-    // Poly cuts sit inside the band with their own npc, and diff and tap cuts keep licon.13 from it.
-    // The source's rows lie on either side of its n-well edge.
+    // NPC CORE BAND
+    // Poly cuts drawn in the source's strip sit inside the core band with their own npc, the others
+    // carry bumps, and diff and tap cuts keep licon.13 from the core. The source's rows lie on either
+    // side of its n-well edge.
     if (axis == Axis::Y && context.npcBand && index < context.npcHeldBelow && shape.kind == Kind::Cut &&
-        rect.layer == Layer::Licon) {
+        rect.layer == Layer::Licon && !(rect.role == Role::PolyCut && !shape.inCore)) {
       const Band &band = to.npc;
       if (rect.role == Role::PolyCut) {
         graph.atLeast(0, lo(index), band.low + kNpcGrowth, kNpcBandRule);
@@ -232,7 +279,7 @@ void addTouchConstraints(Pass &pass, const std::vector<Shape> &shapes, const Rul
     const Shape &b = shapes[second];
     const Box &boxA = a.rect.box;
     const Box &boxB = b.rect.box;
-    if (a.rect.layer != b.rect.layer || isCut(a.rect.layer) || !boxA.touches(boxB)) continue;
+    if (a.rect.layer != b.rect.layer || isCut(a.rect.layer) || a.rect.layer == Layer::Npc || !boxA.touches(boxB)) continue;
     if (a.rect.layer == Layer::Diff && a.rect.doping != b.rect.doping) continue;
 
     // CONNECTED SHAPES KEEP THEIR TOPOLOGY
@@ -267,7 +314,8 @@ void addPolygonWidths(Pass &pass, const std::vector<Shape> &shapes, const RuleTa
   const Axis axis = pass.axis;
   std::map<int, std::vector<size_t>> pieces;
   for (size_t index = 0; index < shapes.size(); ++index)
-    if (!isCut(shapes[index].rect.layer) && shapes[index].kind != Kind::Rail) pieces[shapes[index].piece].push_back(index);
+    if (!isCut(shapes[index].rect.layer) && shapes[index].kind != Kind::Rail && shapes[index].rect.layer != Layer::Npc)
+      pieces[shapes[index].piece].push_back(index);
 
   for (const auto &[piece, members] : pieces) {
     Region region;
@@ -395,6 +443,7 @@ Pass buildPass(Axis axis, const std::vector<Shape> &shapes, const Context &conte
   addTouchConstraints(pass, shapes, *context.rules);
   addPolygonWidths(pass, shapes, *context.rules);
   *pairs = addPairConstraints(pass, shapes, *context.rules);
+  addBumpPairs(pass, shapes);
   return pass;
 }
 
@@ -460,6 +509,7 @@ void explainNpcBand(const Cell &source, const std::vector<Shape> &sourceShapes, 
   for (size_t index = 0; index < shapes.size(); ++index) {
     const Rect &rect = shapes[index].rect;
     if (shapes[index].kind != Kind::Cut || rect.layer != Layer::Licon) continue;
+    if (rect.role == Role::PolyCut && !shapes[index].inCore) continue;
     std::string reason = failure(index + 1);
     if (reason.empty()) continue;
     std::string place = placeOf(source, rect.line);
@@ -470,16 +520,6 @@ void explainNpcBand(const Cell &source, const std::vector<Shape> &sourceShapes, 
     infeasibleError(811, place + "diff or tap cut " + box + " cannot keep " + formatUm(kNpcToDiffCut) + " um from " +
                              band + " (licon.13); held there, " + reason);
   }
-}
-
-// Every npc shape that Magic grows around the poly cuts lies inside the band, so the cell's npc is the
-// band alone and meets a neighbour's band across the abutment.
-void checkNpcInBand(const Cell &cell, const Template &to) {
-  Box band{cell.outline.x0, to.npc.low, cell.outline.x1, to.npc.high};
-  for (const auto &box : generateNpc(cell))
-    if (box.unite(band) != band)
-      infeasibleError(812, "the npc that Magic grows around the poly cuts reaches " + formatBox(box) +
-                               ", past the npc band " + formatBox(band) + " of " + to.name);
 }
 
 void checkPass(const Cell &before, const std::vector<Shape> &shapes, Axis axis) {
@@ -668,16 +708,29 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
   checkLayout(shapes, context, "the y pass");
   result.constraintsY = up.constraints;
 
+  // NPC
+  std::vector<Box> bumps;
+  for (const auto &shape : shapes)
+    if (shape.rect.layer == Layer::Npc) bumps.push_back(shape.rect.box);
+  const std::vector<Box> npc = drawNpc(context.npcBand ? Box{0, to.npc.low, width, to.npc.high} : Box{}, bumps);
+
   // CONTACT FILL
-  FillOutcome fill = fillContacts(shapes, to, rules, width, context.npcBand);
+  FillOutcome fill = fillContacts(shapes, to, rules, width, npc);
   checkLayout(shapes, context, "the contact fill");
 
   // OUTPUT CELL
   Cell &cell = result.cell;
   cell.outline = {0, 0, width, to.rowHeight};
   for (const auto &shape : shapes) {
+    if (shape.rect.layer == Layer::Npc) continue;
     Rect rect = shape.rect;
     rect.net = -1;
+    cell.rects.push_back(rect);
+  }
+  for (const auto &box : npc) {
+    Rect rect;
+    rect.layer = Layer::Npc;
+    rect.box = box;
     cell.rects.push_back(rect);
   }
   for (size_t index = 0; index < drawn.devices.size(); ++index) {
@@ -695,7 +748,7 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
     label.box = shape.rect.box;
     cell.labels.push_back(label);
   }
-  if (context.npcBand) checkNpcInBand(cell, to);
+  checkNpc(cell, to);
 
   std::ostringstream report;
   report << "cell width = " << formatUm(width) << " um (" << width / to.siteWidth << " sites)\n";
@@ -706,6 +759,7 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
   report << "constraints = " << result.constraintsX << " in x, " << result.constraintsY << " in y\n";
   report << "pairs = " << across.pairs << " in x, " << up.pairs << " in y\n";
   report << "shapes = " << moved << ", " << perShape << " constraints per shape and pass\n";
+  report << "npc bumps = " << bumps.size() << "\n";
   report << "contact fill = " << fill.added << " licon in " << fill.columns << " columns, " << fill.dropped
          << " candidates dropped\n";
   report << "\n| device | type | width (um) | length (um) | gate |\n|---|---|---|---|---|\n";

@@ -59,8 +59,9 @@ struct Column {
 
 class Filler {
  public:
-  Filler(std::vector<Shape> &shapes, const Template &row, const RuleTable &rules, Coord width, bool npcBand)
-      : shapes_(shapes), row_(row), rules_(rules), width_(width), npcBand_(npcBand) {}
+  Filler(std::vector<Shape> &shapes, const Template &row, const RuleTable &rules, Coord width,
+         const std::vector<Box> &npc)
+      : shapes_(shapes), row_(row), rules_(rules), width_(width), npc_(npc) {}
 
   FillOutcome run();
 
@@ -71,7 +72,7 @@ class Filler {
   const Template &row_;
   const RuleTable &rules_;
   Coord width_;
-  bool npcBand_;
+  const std::vector<Box> &npc_;
   Coord gateSpace_ = 0;  // licon.11, held from field poly too
   std::map<int, Region> landings_;  // diffusion pieces without their channels
   FillOutcome outcome_;
@@ -89,8 +90,9 @@ bool Filler::tryCut(const Column &column, const Box &cut, Coord strapFrom, Coord
   if (!covered(landing, grown(cut, base, base))) return false;
   if (!covered(landing, grown(cut, wide, base)) && !covered(landing, grown(cut, base, wide))) return false;
 
-  // LICON.13 TO THE NPC BAND
-  if (npcBand_ && cut.y1 + kNpcToDiffCut > row_.npc.low && cut.y0 - kNpcToDiffCut < row_.npc.high) return false;
+  // LICON.13 TO THE NPC
+  for (const auto &box : npc_)
+    if (distance(cut, box) < kNpcToDiffCut) return false;
 
   // SPACING TO EVERY OTHER SHAPE
   for (const auto &shape : shapes_) {
@@ -238,12 +240,12 @@ FillOutcome Filler::run() {
 }  // namespace
 
 FillOutcome fillContacts(std::vector<Shape> &shapes, const Template &row, const RuleTable &rules, Coord width,
-                         bool npcBand) {
+                         const std::vector<Box> &npc) {
   std::vector<int> before;
   for (const auto &shape : shapes) before.push_back(shape.group);
   size_t count = shapes.size();
 
-  FillOutcome outcome = Filler(shapes, row, rules, width, npcBand).run();
+  FillOutcome outcome = Filler(shapes, row, rules, width, npc).run();
 
   // NETS AFTER THE FILL
   Cell probe = shapesAsCell(shapes);

@@ -19,11 +19,11 @@ struct FillOutcome {
 // the column's cuts and on past its ends, each with the li1 strap extended over it by li.5. A
 // candidate is dropped where the diffusion does not enclose it (licon.5a, licon.5c, licon.7), where
 // it comes within a spacing rule of another shape (licon.2, licon.11, licon.13) or within licon.13 of
-// a drawn npc band, or where its strap
+// the cell's npc (its core band and bumps, `npc`), or where its strap
 // would come within li.3 of li1 that it does not join, such as another net's li1 crossing the column;
 // a column stops growing at its first dropped candidate, so the strap stays in one piece. The nets
 // are compared afterwards: a fill that joins or splits nets exits 2 (KR-0806).
 FillOutcome fillContacts(std::vector<Shape> &shapes, const Template &row, const RuleTable &rules, Coord width,
-                         bool npcBand);
+                         const std::vector<Box> &npc);
 
 }  // namespace kinrow

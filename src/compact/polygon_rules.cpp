@@ -110,6 +110,9 @@ Need PairRules::need(int first, int second) const {
   }
 
   // ONE LAYER
+  // Bumps of npc keep npc.2 from each other where they are apart and are joined where not; the
+  // compactor holds them (addBumpPairs).
+  if (a.rect.layer == Layer::Npc && b.rect.layer == Layer::Npc) return result;
   if (a.rect.layer == b.rect.layer) {
     if (boxA.meets(boxB)) return result;
     if (gap.value > 0 && across < gap.value) {

@@ -206,6 +206,31 @@ std::vector<Shape> buildShapes(const Cell &cell, const Context &context) {
                       rect.box.y1 + pad.margin[3]};
       shapes.push_back(pad);
     }
+
+    // NPC BUMP
+    if (rect.role != Role::PolyCut) continue;
+    const Band &strip = from.npc;
+    const Band &core = context.to->npc;
+    if (strip.present() && core.present() && rect.box.y0 >= strip.low && rect.box.y1 <= strip.high) {
+      shapes[static_cast<size_t>(cutIndex)].inCore = true;
+      continue;
+    }
+    Shape bump;
+    bump.kind = Kind::Pad;
+    bump.cut = cutIndex;
+    bump.rect.layer = Layer::Npc;
+    bump.margin = {kNpcGrowth, kNpcGrowth, kNpcGrowth, kNpcGrowth};
+    bump.rect.box = {rect.box.x0 - kNpcGrowth, rect.box.y0 - kNpcGrowth, rect.box.x1 + kNpcGrowth,
+                     rect.box.y1 + kNpcGrowth};
+    const Coord middle = strip.present() ? (strip.low + strip.high) / 2 : from.nwell.low;
+    bump.coreSide = 2 * (rect.box.y0 + rect.box.y1) > 2 * middle ? 1 : -1;
+    if (strip.present() && core.present()) {
+      const Coord gap = std::max(strip.low - bump.rect.box.y1, bump.rect.box.y0 - strip.high);
+      bump.coreJoined = gap < kNpcSpacing;
+      if (bump.coreJoined && bump.coreSide > 0) bump.rect.box.y0 = std::min(bump.rect.box.y0, strip.high);
+      if (bump.coreJoined && bump.coreSide < 0) bump.rect.box.y1 = std::max(bump.rect.box.y1, strip.low);
+    }
+    shapes.push_back(bump);
   }
 
   // PINS AND NODE LABELS

@@ -31,6 +31,9 @@ struct Shape {
   std::array<bool, 2> railContact{};  // touches the bottom or top rail of its layer
   int group = -1;                     // connected group (net) of the shape
   int piece = -1;                     // merged polygon of its own layer
+  bool inCore = false;                // poly cuts: drawn in the source's npc strip, held in the core band
+  int coreSide = 0;                   // npc bumps: +1 above the core band, -1 below it
+  bool coreJoined = false;            // npc bumps: joined to the core band rather than npc.2 from it
 };
 
 // The size that a layout device must be drawn at, from its schematic match.
@@ -45,8 +48,8 @@ struct Context {
   const Template *from = nullptr;
   const Template *to = nullptr;
   const RuleTable *rules = nullptr;
-  bool npcBand = false;  // the target row's npc band is drawn, since the cell has a poly cut
-  size_t npcHeldBelow = SIZE_MAX;  // the y pass holds the cuts of lower shape index to the band
+  bool npcBand = false;  // the target row's npc core band is drawn, since the cell has a poly cut
+  size_t npcHeldBelow = SIZE_MAX;  // the y pass holds the cuts of lower shape index to the core band
   std::vector<DeviceTarget> targets;
   std::vector<Device> devices;
   std::vector<Label> labels;
@@ -66,7 +69,10 @@ inline Coord crossGap(const Box &first, const Box &second, Axis axis) {
 bool covered(const Region &region, const Box &box);
 std::string describe(const Shape &shape);
 
-// Merged source polygons cut into rectangles, gates, cuts with their pads, rails and pins.
+// Merged source polygons cut into rectangles, gates, cuts with their pads, rails and pins. A poly
+// cut drawn inside the source row's npc strip is held in the target's core band; any other poly cut
+// gets a bump of npc, a pad 0.1 um around it (licon.15), joined to the core where the source's npc
+// came within npc.2 of the strip and extended to it.
 std::vector<Shape> buildShapes(const Cell &cell, const Context &context);
 
 // Nets (groups) and merged polygons (pieces) of the shapes as they stand.

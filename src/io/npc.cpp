@@ -288,6 +288,11 @@ std::vector<Box> magicBridge(const std::vector<Box> &shapes, Coord spacing, Coor
   return toBoxes(toRegion(result));
 }
 
+std::vector<Box> magicClose(const std::vector<Box> &shapes, Coord distance) {
+  Region region = toRegion(grownBoxes(toBoxes(toRegion(shapes)), distance));
+  return toBoxes(shrunk(region, distance));
+}
+
 // NPC
 std::vector<Box> generateNpc(const Cell &cell) {
   std::vector<Box> polyCuts;
@@ -313,9 +318,7 @@ std::vector<Box> generateNpc(const Cell &cell) {
   npc = toRegion(magicBridge(toBoxes(npc), kBridgeSpacing, kBridgeWidth));
   npc = npc - toRegion(grownBoxes(diffCuts, kDiffCutGrow));
   npc = toRegion(magicBridge(toBoxes(npc), kBridgeSpacing, kBridgeWidth));
-  npc = toRegion(grownBoxes(toBoxes(npc), kClose));
-  npc = shrunk(npc, kClose);
-  return toBoxes(npc);
+  return magicClose(toBoxes(npc), kClose);
 }
 
 }  // namespace kinrow

@@ -15,4 +15,8 @@ std::vector<Box> generateNpc(const Cell &cell);
 // that Magic adds at close outside corners (spacing) and close inside corners (width).
 std::vector<Box> magicBridge(const std::vector<Box> &shapes, Coord spacing, Coord width);
 
+// Magic's "grow d" then "shrink d" on the union of the shapes (square growth): closes every gap and
+// notch up to 2 d wide.
+std::vector<Box> magicClose(const std::vector<Box> &shapes, Coord distance);
+
 }  // namespace kinrow

@@ -53,17 +53,12 @@ class RuleTable {
 };
 
 // Magic grows npc 0.1 um around every poly cut (licon.15), npc.2 wants 0.27 um between npc shapes, and
-// npc keeps 0.09 um from diff and tap cuts (licon.13) and from gates (npc.4). npc is not a layer of the
-// table, so these hold the rules of the template's npc band and between poly cuts.
+// npc keeps 0.09 um from diff and tap cuts (licon.13) and from gates (npc.4). The table holds these
+// for the bumps of npc as shapes; these hold them for the template's core band and between poly cuts.
 constexpr Coord kNpcGrowth = 100;
 constexpr Coord kNpcSpacing = 270;
 constexpr Coord kNpcToDiffCut = 90;
 constexpr Coord kNpcReach = kNpcSpacing + 2 * kNpcGrowth;  // between two poly cuts
-
-// On a row without an npc band, a poly cut keeps its npc half of npc.2 from the outline, so that the
-// npc of two neighbours in any flip keeps npc.2 too. Where the band is drawn, it holds every cut's npc
-// and merges with the neighbour's band, so the template's licon keep-out is enough.
-constexpr Coord kPolyCutKeepOut = kNpcSpacing / 2 + kNpcGrowth;
 
 // The kit's periphery rules for diff, tap, poly, licon, li1, mcon and met1 (src/rules/sky130.cpp).
 const RuleTable &sky130Rules();

@@ -54,6 +54,11 @@ const RuleTable &sky130Rules() {
       // cuts (licon.13), so the two cuts need their sum.
       {"licon.13+licon.15", K::Spacing, on(Layer::Licon, {Role::PolyCut}),
        on(Layer::Licon, {Role::DiffCut, Role::TapCut}), 190},
+      // The bumps of npc around poly cuts outside the core band are shapes of their own.
+      {"npc.2", K::Spacing, on(Layer::Npc), on(Layer::Npc), 270},
+      {"npc.4", K::Spacing, on(Layer::Npc), on(Layer::Diff, {Role::Gate}), 90},
+      {"npc.4", K::Spacing, on(Layer::Npc), on(Layer::Poly, {Role::Gate}), 90},
+      {"licon.13", K::Spacing, on(Layer::Npc), on(Layer::Licon, {Role::DiffCut, Role::TapCut}), 90},
 
       // LI
       {"li.1", K::Width, on(Layer::Li), kUnused, 170},

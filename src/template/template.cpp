@@ -29,7 +29,7 @@ constexpr int kUnknownKey = 110;
 constexpr int kWrongDevice = 111;
 constexpr int kNpcBand = 113;
 
-const Layer kKeepOutLayers[] = {Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1};
+const Layer kKeepOutLayers[] = {Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon, Layer::Li, Layer::Mcon, Layer::Met1, Layer::Npc};
 
 // Reads one template and remembers every key it used, so a misspelt key is reported rather than ignored.
 class TemplateReader {

@@ -341,19 +341,19 @@ TEST(Retarget, EveryPolyCutOfTheCElementSitsInTheNpcBand) {
   RetargetResult result = retargetCell(source, rows.from, rows.to, celementTarget(), sky130Rules());
   expectCutsHeldToTheBand(result.cell, rows.to, 2);
   EXPECT_GE(closestPolyCut(result.cell), rows.to.keepOutOf(Layer::Licon));
-  EXPECT_LT(closestPolyCut(result.cell), kPolyCutKeepOut);
+  EXPECT_LT(closestPolyCut(result.cell), rows.to.keepOutOf(Layer::Npc) + kNpcGrowth);
   EXPECT_EQ(result.cell.outline.width(), 3 * rows.to.siteWidth);
 }
 
-// A row without the band keeps each poly cut's npc half of npc.2 from the outline instead. The
-// buffer's A cut is packed toward the right edge and stops 0.235 um from it.
+// A row without the band gives every poly cut a bump, which keeps the npc keep-out, half of npc.2,
+// from the outline. The buffer's A cut is packed toward the right edge and stops 0.235 um from it.
 TEST(Retarget, WithoutAnNpcBandAPolyCutKeepsHalfOfNpc2FromTheOutline) {
   Rows rows;
   rows.to.npc = {};
   Cell source = readMag(kRoot + "/cells/kr272/kr272__buf_2.mag");
   RetargetResult result = retargetCell(source, rows.from, rows.to, bufferTarget(), sky130Rules());
-  EXPECT_EQ(closestPolyCut(result.cell), kPolyCutKeepOut);
-  EXPECT_EQ(kPolyCutKeepOut, 235);
+  EXPECT_EQ(rows.to.keepOutOf(Layer::Npc), kNpcSpacing / 2);
+  EXPECT_EQ(closestPolyCut(result.cell), 235);
 }
 
 // The inverter's A pin sits on its poly cut, so the cut's centre lies on a track (y 1.87 um) and its

@@ -177,6 +177,9 @@ const std::set<std::string> kKLayoutOnly = {
     "licon.4",            // Magic draws licon only as contact types that carry their li1
     "ct.4",               // Magic's mcon carries its li1 (exact_overlap mcon/li)
     "licon.13+licon.15",  // Magic grows npc itself and has no npc rules
+    "npc.2",
+    "npc.4",
+    "licon.13",
 };
 
 const DeckRule *firstWithName(const std::vector<DeckRule> &rules, const std::string &name) {

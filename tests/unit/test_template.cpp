@@ -129,10 +129,10 @@ TEST(Template, DescriptionListsEveryValue) {
   EXPECT_NE(text.find("pins.pitch_y = 0.340\n"), std::string::npos);
   EXPECT_NE(text.find("keepout.licon1 = 0.100\n"), std::string::npos);
 
-  // One line for each field of Template, the tracks count and the seven keep-outs included
+  // One line for each field of Template, the tracks count and the eight keep-outs included
   size_t lines = 0;
   for (char c : text) lines += c == '\n';
-  EXPECT_EQ(lines, 39u);
+  EXPECT_EQ(lines, 40u);
 }
 
 // Every type name and alias of the types section of the kit's Magic tech file.
@@ -260,7 +260,7 @@ class TargetWithNpc {
       : path_(std::string(::testing::TempDir()) + name + "_" + std::to_string(::getpid()) + ".toml") {
     std::ifstream in(repoFile("templates/kr408.toml"));
     std::ofstream out(path_);
-    for (std::string line; std::getline(in, line);) out << (line.rfind("npc = ", 0) == 0 ? "npc = " + band : line) << "\n";
+    for (std::string line; std::getline(in, line);) out << (line.rfind("npc = [", 0) == 0 ? "npc = " + band : line) << "\n";
   }
   ~TargetWithNpc() { std::remove(path_.c_str()); }
   const std::string &path() const { return path_; }

@@ -59,3 +59,4 @@ poly = 0.105
 licon1 = 0.10
 li1 = 0.085
 met1 = 0.07
+npc = 0.135

@@ -55,3 +55,4 @@ licon1 = 0.10
 li1 = 0.085
 mcon = 0.095
 met1 = 0.07
+npc = 0.135

@@ -61,22 +61,29 @@ spacing rule between two layers, so that cells abut in any flip.
 | nMOS | nfet_01v8, diff y 0.235 to 0.885 | nfet_01v8_lvt, diff y 0.235 to 1.495 |
 | pMOS | pfet_01v8_hvt, diff y 1.485 to 2.485 | pfet_01v8, diff y 2.345 to 3.845 |
 | n-well | y 1.305 to 2.91 | y 2.00 to 4.27 |
-| npc band | y 0.975 to 1.345 (the kit's) | y 1.585 to 2.255 |
+| npc | strip y 0.975 to 1.345 (the kit's) | core band y 1.585 to 2.255, and a bump per cut outside it |
 
 Pins are li1 squares of 0.17 um centred on x = 0.23 + 0.46 i and y = 0.17 + 0.34 j. Every shape
 keeps its layer's keep-out from the outline: diff and tap 0.135 um, poly 0.105, licon 0.10, li1
-0.085, mcon 0.095 and met1 0.07. licon keeps more than half of licon.2 because a poly cut and a
+0.085, mcon 0.095, met1 0.07 and npc bumps 0.135. licon keeps more than half of licon.2 because a poly cut and a
 neighbour's p-diffusion need 0.235 um (licon.9 and psdm.5a).
 
-As in the kit's own cells, every cell with a poly cut carries an npc band across its full width,
-and all its poly cuts sit inside it. Magic grows npc 0.1 um around each poly cut (licon.15), so a
-cut keeps 0.1 um from both edges of the band, and every diff and tap cut keeps 0.09 um from it
-(licon.13). The npc of the cell is then the band alone, which merges with a neighbour's band
-across the abutment, so a poly cut needs only the licon keep-out from the outline. The .mag
-carries the band as MASKHINTS_NPC. The kr408 band keeps 0.09 um from both diff bands, and a
-template whose band comes nearer or is too short to hold a cut is refused. On a row without a
-band, a poly cut keeps 0.235 um from the outline instead, so that the npc of two neighbours keeps
-npc.2 (0.27 um). The reader ignores a source's own npc.
+npc is drawn as the kit draws it. Every cell with a poly cut carries the target row's core band
+across its full width (y 1.585 to 2.255 on kr408), which meets a neighbour's core in any flip, and
+every diff and tap cut keeps 0.09 um from it (licon.13). A poly cut drawn inside the source row's
+strip (y 0.975 to 1.345, the kit's) sits 0.1 um inside the core (licon.15); a cut that cannot is
+named (KR-0811). A poly cut anywhere else carries a bump: a shape of both passes that encloses the
+cut by 0.1 um and keeps 0.09 um from every gate (npc.4) and every diff and tap cut (licon.13). A
+bump whose npc came within 0.27 um of the strip in the source reaches into the core; any other
+keeps npc.2 (0.27 um) from it. Two bumps that are under 0.27 um apart along both x and y are
+joined, as Magic's bridge joins them in the source, and any other two keep npc.2 along one axis.
+Bumps keep 0.135 um, half of npc.2, from the left and right outline; the core keeps none. The
+cell's npc is the core and the bumps, bridged at close corners and closed over every gap under
+0.27 um. The contact fill keeps licon.13 from it, and the finished cell's npc, together with the
+npc that Magic grows around its cuts, must meet npc.1, npc.2, npc.4, licon.13 and the keep-out
+(KR-0812). The .mag carries it as MASKHINTS_NPC. The kr408 core keeps 0.09 um from both diff
+bands, and a template whose core comes nearer or is too short to hold a cut is refused. The
+reader ignores a source's own npc.
 
 We read the specification's "L is at least 0.35 um for the lvt type" as the kit's poly.1b rule,
 which binds pfet_01v8_lvt, and no kr408 cell uses that device. nfet_01v8_lvt has model bins and

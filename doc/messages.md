@@ -101,8 +101,8 @@ constraint system that cannot hold, or of a pass that changes the nets, exit 2.
 | KR-0808 | After a pass or the contact fill, a merged polygon of diff, tap, poly, li1 or met1 is narrower than its layer's width rule (Magic's width rule, Euclidean at corners); the edge, the missing area and the shapes are named. Exit 2. |
 | KR-0809 | After the y pass or the contact fill, a merged li1 or met1 polygon is smaller than its area rule. Exit 2. |
 | KR-0810 | After the y pass or the contact fill, a cut is not enclosed by a layer it joins as an enclosure rule asks: on every side (licon.5a, licon.8, m1.4), or on both sides of one axis (licon.5c, licon.7, licon.8a, li.5, m1.5). Exit 2. |
-| KR-0811 | A cut cannot be held to the target row's npc band: a poly cut inside it with 0.1 um of npc around it (licon.15), or a diff or tap cut 0.09 um clear of it (licon.13). The cuts are held one at a time, and the first that the other rules keep out is named with its source line, with the failure it causes. Exit 2. |
-| KR-0812 | The npc that Magic grows around the poly cuts reaches past the npc band; the npc shape is named. Exit 2. |
+| KR-0811 | A cut cannot be held to the target row's npc core band: a poly cut that the source drew inside its row's strip, inside the core with 0.1 um of npc around it (licon.15), or a diff or tap cut 0.09 um clear of the core (licon.13). The cuts are held one at a time, and the first that the other rules keep out is named with its source line, with the failure it causes. Exit 2. |
+| KR-0812 | The finished cell's npc (the core band and the bumps, with what Magic grows around the poly cuts) breaks npc.1, npc.2, npc.4 or licon.13, lacks the core band, or comes within the npc keep-out of the left or right outline outside the core. The fault is named with the poly cut nearest it and the gate or cut it meets. Exit 2. |
 | KR-0900 | A tap or fill cell was asked for with fewer than one site. |
 | KR-0901 | The template's site is too narrow for the rail mcons (ct.2) or for a tap kept half of difftap.3 from both edges. |
 | KR-0902 | The template's li1 or met1 rail is too thin to hold a rail mcon with its enclosure (ct.4, m1.4). |
