@@ -87,9 +87,18 @@ void addBumpConstraints(Pass &pass, const std::vector<Shape> &shapes, size_t bum
   }
 }
 
-// Two bumps that are npc.2 apart stay so, measured corner to corner; closer ones are joined when
-// the npc is drawn, and their join is judged with the finished cell.
-void addBumpPairs(Pass &pass, const std::vector<Shape> &shapes) {
+// Two bumps that are npc.2 apart along one axis stay so; closer ones are joined when the npc is
+// drawn, and their join is judged with the finished cell. Two poly cuts whose npc Magic would bridge
+// into a gate are held npc.2 apart along y.
+void addBumpPairs(Pass &pass, const std::vector<Shape> &shapes, const Context &context) {
+  if (pass.axis == Axis::Y)
+    for (const auto &[first, second] : context.cutsHeldApart) {
+      const bool firstBelow = shapes[first].rect.box.y0 <= shapes[second].rect.box.y0;
+      const size_t lower = firstBelow ? first : second;
+      const size_t upper = firstBelow ? second : first;
+      pass.graph.atLeast(pass.nodes[lower].second, pass.nodes[upper].first, kNpcReach,
+                         "npc.2 + licon.15 between poly cuts whose npc Magic bridges into a gate");
+    }
   std::vector<size_t> bumps;
   for (size_t index = 0; index < shapes.size(); ++index)
     if (shapes[index].rect.layer == Layer::Npc) bumps.push_back(index);
@@ -443,7 +452,7 @@ Pass buildPass(Axis axis, const std::vector<Shape> &shapes, const Context &conte
   addTouchConstraints(pass, shapes, *context.rules);
   addPolygonWidths(pass, shapes, *context.rules);
   *pairs = addPairConstraints(pass, shapes, *context.rules);
-  addBumpPairs(pass, shapes);
+  addBumpPairs(pass, shapes, context);
   return pass;
 }
 
@@ -690,7 +699,7 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
   std::vector<Shape> beforeY = shapes;
   std::vector<Coord> extra;
   PassOutcome up;
-  for (int round = 0; round < 4; ++round) {
+  for (int round = 0; round < 6; ++round) {
     shapes = beforeY;
     try {
       up = runPass(Axis::Y, shapes, context, extra, nullptr);
@@ -702,8 +711,10 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
     checkPass(start, shapes, Axis::Y);
     bool changed = false;
     extra = areaShortfalls(shapes, rules, extra, &changed);
+    for (const auto &pair : npcBridgesIntoGates(shapesAsCell(shapes)))
+      if (context.cutsHeldApart.insert(pair).second) changed = true;
     if (!changed) break;
-    if (round == 3) infeasibleError(804, "an area rule still fails after widening");
+    if (round == 5) infeasibleError(804, "an area rule or an npc bridge still fails after six y passes");
   }
   checkLayout(shapes, context, "the y pass");
   result.constraintsY = up.constraints;

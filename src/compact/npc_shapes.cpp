@@ -1,5 +1,6 @@
 #include "compact/npc_shapes.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 #include "compact/layout_check.hpp"
@@ -29,6 +30,8 @@ double squaredGap(const Box &first, const Box &second) {
 bool closerThan(const Box &first, const Box &second, Coord distance) {
   return squaredGap(first, second) < static_cast<double>(distance) * static_cast<double>(distance);
 }
+
+Box grownBox(const Box &box, Coord by) { return {box.x0 - by, box.y0 - by, box.x1 + by, box.y1 + by}; }
 
 std::string formatGap(const Box &first, const Box &second) { return formatUm(std::llround(std::sqrt(squaredGap(first, second)))); }
 
@@ -121,6 +124,36 @@ std::vector<std::string> npcFaults(const Cell &cell, const Template &row) {
                      " um from the outline, inside the npc keep-out of " + formatUm(keep) + " um of " + row.name);
   }
   return faults;
+}
+
+std::vector<std::pair<size_t, size_t>> npcBridgesIntoGates(const Cell &cell) {
+  std::vector<Box> faults;
+  const std::vector<Box> grown = generateNpc(cell);
+  for (const auto &rect : cell.rects) {
+    const bool gate = rect.role == Role::Gate;
+    const bool diffCut = rect.layer == Layer::Licon && (rect.role == Role::DiffCut || rect.role == Role::TapCut);
+    if (!gate && !diffCut) continue;
+    for (const auto &box : grown)
+      if (closerThan(box, rect.box, gate ? kNpcToGate : kNpcToDiffCut)) faults.push_back(box);
+  }
+  std::vector<std::pair<size_t, size_t>> pairs;
+  if (faults.empty()) return pairs;
+  std::vector<size_t> cuts;
+  for (size_t index = 0; index < cell.rects.size(); ++index)
+    if (cell.rects[index].layer == Layer::Licon && cell.rects[index].role == Role::PolyCut) cuts.push_back(index);
+  for (size_t first : cuts)
+    for (size_t second : cuts) {
+      if (second <= first) continue;
+      const Box a = grownBox(cell.rects[first].box, kNpcGrowth);
+      const Box b = grownBox(cell.rects[second].box, kNpcGrowth);
+      const Coord dx = std::max(b.x0 - a.x1, a.x0 - b.x1);
+      const Coord dy = std::max(b.y0 - a.y1, a.y0 - b.y1);
+      if (dx <= 0 || dy <= 0 || dx >= kNpcSpacing || dy >= kNpcSpacing) continue;
+      const Box between = a.unite(b);
+      if (std::any_of(faults.begin(), faults.end(), [&](const Box &fault) { return fault.overlaps(between); }))
+        pairs.push_back({first, second});
+    }
+  return pairs;
 }
 
 void checkNpc(const Cell &cell, const Template &row) {

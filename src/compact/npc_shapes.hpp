@@ -32,4 +32,10 @@ std::vector<std::string> npcFaults(const Cell &cell, const Template &row);
 // Exits 2 (KR-0812) with the first fault.
 void checkNpc(const Cell &cell, const Template &row);
 
+// Magic bridges the npc it grows around two poly cuts that sit catercorner within npc.2 of each
+// other, and the bridge reaches past both. Of the cell's poly cuts (indices into cell.rects), the
+// pairs that Magic bridges where the npc it grows comes within npc.4 of a gate or licon.13 of a diff
+// or tap cut, each pair once, lower index first.
+std::vector<std::pair<size_t, size_t>> npcBridgesIntoGates(const Cell &cell);
+
 }  // namespace kinrow

@@ -2,6 +2,7 @@
 
 #include <array>
 #include <cstdint>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -50,6 +51,7 @@ struct Context {
   const RuleTable *rules = nullptr;
   bool npcBand = false;  // the target row's npc core band is drawn, since the cell has a poly cut
   size_t npcHeldBelow = SIZE_MAX;  // the y pass holds the cuts of lower shape index to the core band
+  std::set<std::pair<size_t, size_t>> cutsHeldApart;  // poly cuts whose npc Magic bridges into a gate
   std::vector<DeviceTarget> targets;
   std::vector<Device> devices;
   std::vector<Label> labels;

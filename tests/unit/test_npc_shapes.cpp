@@ -208,5 +208,34 @@ TEST(NpcFaults, ALiconWithoutACutRoleIsAnError) {
   }
 }
 
+// MAGIC'S BRIDGES BETWEEN POLY CUTS
+// Two cuts catercorner, their grown npc 0.205 um apart in x and 0.21 um in y, as a retargeted kit
+// and2b_1 had them: Magic bridges the two, and the bridge reaches a pMOS gate at (2.24, 2.345) that
+// both cuts clear. The pair is named whichever cut is listed first; with the gate 0.2 um farther
+// right, or the cuts npc.2 apart, nothing is.
+TEST(NpcBridges, APairThatMagicBridgesIntoAGateIsNamedInEitherOrder) {
+  const Box high{1585, 2445, 1755, 2615};
+  const Box low{2160, 1865, 2330, 2035};
+  for (bool swapped : {false, true})
+    for (Coord shift : {Coord{0}, Coord{200}}) {
+      Cell cell;
+      cell.rects.push_back(rect(Layer::Licon, swapped ? low : high, Role::PolyCut));
+      cell.rects.push_back(rect(Layer::Licon, swapped ? high : low, Role::PolyCut));
+      cell.rects.push_back(rect(Layer::Diff, {2240 + shift, 2345, 2390 + shift, 3845}, Role::Gate));
+      std::vector<std::pair<size_t, size_t>> pairs = npcBridgesIntoGates(cell);
+      if (shift == 0) {
+        ASSERT_EQ(pairs.size(), 1u) << swapped;
+        EXPECT_EQ(pairs.front(), (std::pair<size_t, size_t>{0, 1}));
+      } else {
+        EXPECT_TRUE(pairs.empty()) << swapped;
+      }
+    }
+  Cell apart;
+  apart.rects.push_back(rect(Layer::Licon, {1585, 2445 + 60, 1755, 2615 + 60}, Role::PolyCut));
+  apart.rects.push_back(rect(Layer::Licon, low, Role::PolyCut));
+  apart.rects.push_back(rect(Layer::Diff, {2240, 2345, 2390, 3845}, Role::Gate));
+  EXPECT_TRUE(npcBridgesIntoGates(apart).empty());
+}
+
 }  // namespace
 }  // namespace kinrow
