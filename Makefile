@@ -127,7 +127,9 @@ test:
 	$(STEP) compare-check $(PYTHON) tests/compare/second_simulation.py
 	$(STEP) characterise $(MAKE) --no-print-directory liberty
 	$(STEP) char-check $(PYTHON) tests/char/second_simulation.py
+	@scripts/ccache_stats.sh zero
 	$(STEP) signoff-$(TARGET_ROW) signoff run signoff/$(TARGET_ROW).toml
+	@scripts/ccache_stats.sh print "signoff-$(TARGET_ROW) (the fault's build)"
 	$(STEP) styles $(MAKE) --no-print-directory styles
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
