@@ -9,6 +9,7 @@
 #include "cells/row.hpp"
 #include "compact/connectivity.hpp"
 #include "compact/constraint_graph.hpp"
+#include "compact/contact_areas.hpp"
 #include "compact/contact_fill.hpp"
 #include "compact/layout_check.hpp"
 #include "compact/device_match.hpp"
@@ -341,6 +342,17 @@ int addPairConstraints(Pass &pass, const std::vector<Shape> &shapes, const RuleT
   return static_cast<int>(pairs.size());
 }
 
+// Diffusion cuts keep what Magic needs to read them back as the areas they were drawn as.
+void addContactAreaTies(Pass &pass, const std::vector<Shape> &shapes) {
+  const std::string rule = "licon.2 as Magic reads the cuts back";
+  for (const auto &tie : contactAreaTies(shapes, pass.axis)) {
+    if (tie.aligned)
+      pass.graph.equal(pass.nodes[tie.first].first, pass.nodes[tie.second].first, 0, rule);
+    else
+      pass.graph.atLeast(pass.nodes[tie.first].second, pass.nodes[tie.second].first, tie.gap, rule);
+  }
+}
+
 // Fixes every edge: critical edges take their only position, the others sit next to their own
 // shape's opposite edge, so shapes keep their drawn size instead of stretching toward the outline.
 std::vector<Coord> place(Pass &pass, const std::vector<Shape> &shapes, Windows &windows) {
@@ -395,6 +407,7 @@ Pass buildPass(Axis axis, const std::vector<Shape> &shapes, const Context &conte
   addTouchConstraints(pass, shapes, *context.rules);
   addPolygonWidths(pass, shapes, *context.rules);
   *pairs = addPairConstraints(pass, shapes, *context.rules);
+  addContactAreaTies(pass, shapes);
   return pass;
 }
 

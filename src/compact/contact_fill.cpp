@@ -6,6 +6,7 @@
 #include <tuple>
 
 #include "compact/connectivity.hpp"
+#include "compact/contact_areas.hpp"
 #include "geometry/errors.hpp"
 
 namespace kinrow {
@@ -99,6 +100,10 @@ bool Filler::tryCut(const Column &column, const Box &cut, Coord strapFrom, Coord
     if (rule > 0 && distance(cut, shape.rect.box) < rule) return false;
     if (shape.rect.layer == Layer::Poly && distance(cut, shape.rect.box) < gateSpace_) return false;
   }
+
+  // CUTS THAT MAGIC WOULD BRIDGE
+  for (const auto &shape : shapes_)
+    if (isDiffusionCut(shape) && bridgedOnRead(cut, shape.rect.box)) return false;
 
   // STRAP OVER THE CUT
   auto [liBase, liWide] = enclosureRange(rules_, Layer::Li, probe);
