@@ -60,7 +60,7 @@ module kr408__buf_2 (
     assign X = A ? 1'b1 : 1'b0;
 
     specify
-        (A => X) = (0.0690, 0.0949);
+        (A => X) = (0.0694, 0.0952);
     endspecify
 endmodule
 `endcelldefine
