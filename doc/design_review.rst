@@ -7,7 +7,10 @@ the plan and the test or run that covers it. Rows S1 to S5 come from a second re
 in which nothing was simulated. Rows P1 to P5 come from the first look at landed work (source cells
 drawn in the kit's style, random edits of a source, the tool's reports), and rows C3 to C5 from a
 review of the changes that followed, with P5 and C2 added as their work landed. P6 came from
-signoff's abutment check on the first buffer and C-element. C1 comes with later work. Where the part that a row concerns is not built yet, the row says so and the case stands in
+signoff's abutment check on the first buffer and C-element. Rows L1, L2, N1 and N2 come from a
+third review, which measured landed work (layouts in the kit's style, the kit's own hd cells
+retargeted in a scratch folder, a clean-clone CI run with an empty HOME) and changed how npc is
+drawn. C1 comes with later work. Where the part that a row concerns is not built yet, the row says so and the case stands in
 signoff/pending.
 
 .. list-table::
@@ -200,13 +203,17 @@ signoff/pending.
        flipped copies. Holding each cut 0.235 um from the edge passed, but widened ce2_1 from 3
        to 5 sites and cgce2_1 from 6 to 7.
      - major
-     - As in the kit's cells, the kr408 template has a full-width npc band (y 1.585 to 2.255 um),
-       drawn in every cell with a poly cut. The y pass holds every poly cut 0.1 um inside it
-       (KR-0811 for one that cannot fit), so neighbours' npc merges and a poly cut keeps only the
-       licon keep-out.
+     - As in the kit's cells, the kr408 template has a full-width npc core band (y 1.585 to
+       2.255 um), drawn in every cell with a poly cut. A poly cut drawn inside the source row's
+       strip is held 0.1 um inside the core (KR-0811 for one that cannot fit), so neighbours'
+       npc merges and such a cut keeps only the licon keep-out. Since L1 and N2, a cut anywhere
+       else carries a bump, which keeps 0.135 um from the outline.
      - Unit tests of the band in the template, the compactor and both writers; signoff abutment
        on every kr408 cell; ce2_1 is 3 sites and cgce2_1 6 in ``make test`` at the commit named
-       in doc/results.md.
+       in doc/results.md. Every poly cut of the five kr408 cells is drawn in the source's strip,
+       and commits 60ae596 and 3296b4b, which brought the bumps, left each of their GDS files
+       byte for byte as before. The contact-area ties of L1 (commit c176bc7) then lined up
+       buf_2's contact columns and moved its gates by 0.06 um, at the same five sites.
    * - C2
      - The 2-core column of the CI budget added up to 76 min against the 60-min limit, and a later
        CI machine may have only 2 cores.
@@ -254,3 +261,68 @@ signoff/pending.
        relieved only where the two meet diagonally across a gate corner, which Magic's corner_ok on
        the fets allows, and there the pair keeps its order in both passes.
      - Style case ``kr272__buf_neck`` (jogs 0.075 um from the endcap) through signoff drc.
+   * - L1
+     - The fixed npc band (y 1.585 to 2.255 um) refused every poly cut outside it: of the kit's
+       229 hd cells of drive 1 and 2, 162 retargeted against 214 before the band, 57 stopped at
+       KR-0811, and no flip-flop or latch retargeted. Two retargeted kit cells, o221a_1 and
+       o221a_2, failed Magic's licon.2 near (1.93, 2.64) although KLayout's deck passed them.
+     - blocker
+     - Poly cuts anywhere, with npc drawn as the kit draws it (N2). The licon.2 failure is Magic
+       reading the GDS back: it rebuilds contact areas from the cuts by growing and shrinking them
+       by 0.085 um, so two cuts that overlap in part along one axis and lie under 0.175 um apart
+       along the other become one area, which came 0.01 um from a third cut. Diffusion and tap
+       cuts on one diffusion that overlap in part keep 0.175 um in each pass, cuts at 0.17 um
+       keep their row or column, and the contact fill drops a candidate that Magic would join.
+     - Style cases ``kr272__latch_stack`` (poly cuts at two heights across its clock lines),
+       ``kr272__mux2_low`` (a cut beside the nMOS row), ``kr272__nand3_high`` (a cut over the
+       pMOS row) and ``kr272__nand2_stagger`` (the licon.2 case) through signoff drc, lvs,
+       original and abutment in ``make styles``; unit tests ``NpcBumps.*``, ``NpcFaults.*``,
+       ``NpcBridges.*`` and ``ContactAreas.*``. A scratch probe, kept out of the project, ran
+       ``kinrow size`` and ``kinrow retarget`` on the 278 .mag files of the kit's hd library
+       whose names end in _1 or _2 at commit c176bc7: 243 retarget and none stops at KR-0811 (the
+       others stop at the reader's convention checks, KR-0703, 0715, 0721 and 0730, at the size
+       step, KR-0405, or at KR-0801 and 0802, 35 in all). dfxtp_1, dfrtp_1, dfbbn_1, dlxtp_1,
+       dlxtn_1, edfxtp_1 and mux2_1 are among the 243; PROBE_DRC_LVS
+   * - L2
+     - In a clean-clone CI run with an empty HOME the dropped-spacing fault's build missed ccache
+       on all 40 objects (304 s at -j1). A copy built with LANG set missed every entry made with
+       LANG unset.
+     - major
+     - The Makefile exports ``CCACHE_SLOPPINESS=locale``, so ccache leaves the locale out of its
+       hash. ``make test`` prints ccache's hits and misses over the kr408 signoff step, whose
+       only compiles are the fault's build.
+     - Two copies of the project built one after the other into an empty cache, the first with
+       LANG unset and the second with LANG=C.UTF-8: with the setting the second took 42 of 42
+       objects from the cache, and with the setting taken out of both copies it took 0 of 42.
+       The clean-clone CI figure is in row C2.
+   * - N1
+     - A per-cell band with variable edges breaks abutment. A cell whose tallest nMOS is 0.81 um
+       could drop its band to y 1.135 to 1.505, which leaves a 0.08 um gap to a flip-flop's band
+       from 1.585 (npc.2) and a 0.02 um neck against inv_1's (npc.1), in any flip.
+     - blocker
+     - One fixed full-width core band in every cell with a poly cut, as every kit cell has one
+       strip (y 0.975 to 1.345 on the hd row), and bumps beyond it that keep the npc keep-out
+       (0.135 um, half of npc.2) from the left and right outline. The keep-out is a key of each
+       template's [keepout], and the edge contract holds it against npc.2.
+     - Unit tests ``EdgeContract.BumpsAtTheNpcKeepOutMeetEveryNeighbourInEveryOrderAndFlip`` (the
+       core with a bump beside the outline, above the core and joined to it, abutted in both
+       orders and flipped), ``EdgeContract.ABumpInsideTheNpcKeepOutBreaksNpc2AcrossTheJunction``,
+       ``EdgeContract.AnNpcKeepOutFiveNanometresShortBreaksNpc2`` and
+       ``NpcFaults.ABumpAtTheKeepOutPassesAndFiveNanometresShortFails``; signoff abutment on the
+       style cases in ``make styles``.
+   * - N2
+     - The variable band cannot grow in a flip-flop. A full-width band that keeps npc.4 from every
+       gate is bounded by the tallest gate of each row, and dffsnu_1's output inverter fills both
+       rows, so its window is the band as it was. The kit's dfxtp_1 holds only 3 of its 14 poly
+       cuts in its strip and the rest in bumps notched around gates.
+     - major
+     - A poly cut drawn outside the source's strip carries a bump, a shape of both passes that
+       encloses it by 0.1 um (licon.15) and keeps npc.4 from gates and licon.13 from diff and tap
+       cuts. A bump joined to the strip in the source reaches into the core; any other keeps
+       npc.2 from it. Bumps under npc.2 apart along both axes are joined, as Magic's bridge joins
+       them, and the rest keep npc.2 along one axis. The npc is bridged and closed over gaps
+       under 0.27 um and written as MASKHINTS_NPC. Where Magic's own npc would bridge two cuts
+       into a gate, the y pass runs again with the pair held apart. The finished cell's npc, with
+       Magic's, is checked against npc.1, npc.2, npc.4, licon.13 and the keep-out (KR-0812).
+     - The latch style case ``kr272__latch_stack`` through signoff drc and abutment in ``make
+       styles``; kr408__dffsnu_1 comes with its own issue and stands in signoff/pending.
