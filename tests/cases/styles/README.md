@@ -16,3 +16,4 @@ draw/kr272__NAME.tcl`).
 | kr272__inv2_fingers | Y = !A | two fingers per type on one diffusion each (source, gate, shared drain, gate, source); both gates on one poly pad; drain strap joins the rows; licon in columns of two and three |
 | kr272__oai21_pads | Y = !((A1 \| A2) & B1) | a poly pad between the rows for each input, at three heights; output li1 is an L that rises from the nMOS drain over the uncontacted foot of a VPWR column and turns to the pMOS drain; A1's pMOS endcap bends into a foot wider than the gate |
 | kr272__mux2i_ell | Y = !(S ? A1 : A0) | two tri-state branches and an S inverter, 10 devices; the S field poly bends between the rows under the Y strap; S and S_N li1 are L-shaped, S_N running in the pMOS row under a VPWR contact and over the Y contact; series devices share their diffusion |
+| kr272__nand3_high | Y = !(A & B & C) | series nMOS on one diffusion with both middle nodes uncontacted; C's field poly turns right under the Y strap and up beside the pMOS diffusion, where its cut sits at y 2.125 um, inside the pMOS band |
