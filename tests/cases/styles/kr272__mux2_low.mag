@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797741527
+timestamp 1797741723
 << nwell >>
 rect -38 261 1050 582
 << pwell >>
@@ -317,7 +317,7 @@ rect 0 -48 1012 -17
 << labels >>
 flabel locali s 213 237 247 271 0 FreeSans 340 0 0 0 A0
 port 1 nsew signal input
-flabel locali s 604 305 638 339 0 FreeSans 340 0 0 0 A1
+flabel locali s 604 289 638 323 0 FreeSans 340 0 0 0 A1
 port 2 nsew signal input
 flabel locali s 121 305 155 339 0 FreeSans 340 0 0 0 S
 port 3 nsew signal input

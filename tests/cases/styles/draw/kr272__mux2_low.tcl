@@ -108,7 +108,7 @@ cut polycont 704 123
 
 # PORTS
 pin A0 1 input 230 254
-pin A1 2 input 621 322
+pin A1 2 input 621 306
 pin S 3 input 138 322
 supplies 4
 pin X 8 output 805 238
