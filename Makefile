@@ -136,10 +136,12 @@ test:
 
 # Source cells drawn in the kit's style, each retargeted and judged by signoff, and the fixed list of
 # inverter mutants, each giving its stated exit or a repaired layout that signoff judges with the style
-# cases. A case that fails stays in and is listed in signoff/pending.
+# cases. Each retargeted .mag streams through Magic to its own GDS (the XOR, npc bumps included). A
+# case that fails stays in and is listed in signoff/pending.
 styles: library
 	scripts/styles.sh $(TOOL)
 	scripts/mutant_cases.sh $(TOOL)
+	tests/xor/xor_check.sh build/styles/run $$(cd build/styles/run && ls kr408__*.mag | sed 's/\.mag$$//')
 	signoff run signoff/styles_kr272.toml --only drc,lvs,original
 	signoff run signoff/styles.toml --only drc,lvs,original,abutment
 

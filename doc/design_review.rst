@@ -282,7 +282,12 @@ signoff/pending.
        whose names end in _1 or _2 at commit c176bc7: 243 retarget and none stops at KR-0811 (the
        others stop at the reader's convention checks, KR-0703, 0715, 0721 and 0730, at the size
        step, KR-0405, or at KR-0801 and 0802, 35 in all). dfxtp_1, dfrtp_1, dfbbn_1, dlxtp_1,
-       dlxtn_1, edfxtp_1 and mux2_1 are among the 243; PROBE_DRC_LVS
+       dlxtn_1, edfxtp_1 and mux2_1 are among the 243. ``signoff run --only drc,lvs`` on the 243
+       with kr408__tap_1, in the same scratch folder, passed drc on all but tap_2 (nwell.2a and
+       diff/tap.10 in the kit's tap cell retargeted) and lvs on all but
+       lpflow_clkbufkapwr_1 (its KAPWR port has no label on a drawn shape); o221a_1 and o221a_2
+       pass both. At commit 3296b4b, before the contact-area ties, the same run failed Magic's
+       licon.2 on o221a_1 and o221a_2 only, beside the same two.
    * - L2
      - In a clean-clone CI run with an empty HOME the dropped-spacing fault's build missed ccache
        on all 40 objects (304 s at -j1). A copy built with LANG set missed every entry made with

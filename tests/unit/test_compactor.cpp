@@ -7,15 +7,20 @@
 #include "compact/compactor.hpp"
 #include "compact/connectivity.hpp"
 #include "compact/constraint_graph.hpp"
+#include "compact/npc_shapes.hpp"
 #include "geometry/errors.hpp"
+#include "geometry/region.hpp"
 #include "io/mag.hpp"
 #include "io/npc.hpp"
 #include "io/spice.hpp"
 #include "rules/rules.hpp"
+#include "size/sizing.hpp"
 #include "template/template.hpp"
 
 namespace kinrow {
 namespace {
+
+using namespace boost::polygon::operators;
 
 const std::string kRoot = KINROW_SOURCE_DIR;
 
@@ -387,6 +392,41 @@ TEST(Retarget, APolyCutThatCannotSitInTheNpcBandIsNamed) {
     EXPECT_NE(text.find("npc band of kr408 (y 1.690 to 2.255 um)"), std::string::npos) << text;
     EXPECT_NE(text.find("licon.15"), std::string::npos) << text;
   }
+}
+
+// A latch drawn as the kit draws one (tests/cases/styles), with poly cuts at three heights, none
+// inside the source's strip: every cut outside the core band carries npc 0.1 um around it, every diff
+// and tap cut keeps licon.13 from the cell's npc, and the finished cell meets every npc rule.
+TEST(Retarget, TheStackedPolyCutsOfALatchCarryBumps) {
+  Rows rows;
+  const std::string name = kRoot + "/tests/cases/styles/kr272__latch_stack";
+  Subckt target = sizeSubckt(readSpice(name + ".spice").at(0), "kr408__latch_stack", rows.from, rows.to, {}).subckt;
+  RetargetResult result = retargetCell(readMag(name + ".mag"), rows.from, rows.to, target, sky130Rules());
+  const Cell &cell = result.cell;
+  Region npc;
+  for (const auto &rect : cell.rects)
+    if (rect.layer == Layer::Npc) npc.insert(toGtl(rect.box));
+  int outside = 0;
+  for (const auto &rect : cell.rects) {
+    if (rect.layer != Layer::Licon) continue;
+    const Box &box = rect.box;
+    if (rect.role == Role::PolyCut) {
+      const Box around{box.x0 - kNpcGrowth, box.y0 - kNpcGrowth, box.x1 + kNpcGrowth, box.y1 + kNpcGrowth};
+      Region missing;
+      missing.insert(toGtl(around));
+      missing -= npc;
+      EXPECT_TRUE(missing.empty()) << formatBox(box);
+      if (box.y0 < rows.to.npc.low + kNpcGrowth || box.y1 > rows.to.npc.high - kNpcGrowth) ++outside;
+    } else {
+      for (const auto &piece : toBoxes(npc)) {
+        const Coord dx = std::max<Coord>({0, piece.x0 - box.x1, box.x0 - piece.x1});
+        const Coord dy = std::max<Coord>({0, piece.y0 - box.y1, box.y0 - piece.y1});
+        EXPECT_GE(std::max(dx, dy), kNpcToDiffCut) << formatBox(box) << " " << formatBox(piece);
+      }
+    }
+  }
+  EXPECT_GT(outside, 0) << "no poly cut needed a bump";
+  EXPECT_TRUE(npcFaults(cell, rows.to).empty());
 }
 
 // CONTACT FILL

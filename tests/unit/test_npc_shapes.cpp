@@ -72,6 +72,28 @@ TEST(NpcBumps, AGapUnderNpc2IsBridgedAndOneOverItIsKeptApart) {
   }
 }
 
+// The same from two poly cuts above the core band of a kr408 cell: 0.465 um apart their npc is
+// 0.265 um apart and drawn as one shape, 0.475 um apart it stays two, and either way the finished
+// cell meets every npc rule, in either order of the cuts.
+TEST(NpcBumps, TwoPolyCutsJustUnderAndOverNpc2AreBridgedOrKeptApart) {
+  const Template &row = targetRow();
+  for (bool swapped : {false, true})
+    for (Coord gap : {465, 475}) {
+      const Box left{500, 3000, 670, 3170};
+      const Box right{670 + gap, 3000, 840 + gap, 3170};
+      Cell cell;
+      cell.name = "kr408__two_cuts";
+      cell.outline = {0, 0, 2300, row.rowHeight};
+      cell.rects.push_back(rect(Layer::Licon, swapped ? right : left, Role::PolyCut));
+      cell.rects.push_back(rect(Layer::Licon, swapped ? left : right, Role::PolyCut));
+      std::vector<Box> bumps = {grown(cell.rects[0].box, kNpcGrowth), grown(cell.rects[1].box, kNpcGrowth)};
+      std::vector<Box> npc = drawNpc({0, row.npc.low, 2300, row.npc.high}, bumps);
+      EXPECT_EQ(polygons(npc), gap < kNpcReach ? 2u : 3u) << gap;
+      for (const auto &box : npc) cell.rects.push_back(rect(Layer::Npc, box));
+      EXPECT_TRUE(npcFaults(cell, row).empty()) << gap << "\n" << joined(npcFaults(cell, row));
+    }
+}
+
 // Corner to corner, Magic's bridge joins two shapes whose gaps along x and y are both under npc.2
 // (0.16 by 0.2 um, and 0.18 by 0.22 um, which is 0.284 um apart). 0.275 um along x and 0.1 um along
 // y they stay apart. Each pair in both orders.
