@@ -139,8 +139,10 @@ lists every message.
 Source cells are drawn in Magic on the kr272 template in the style of the kit's own cells, each
 beside a schematic written from its function (cells/kr272/). tests/cases/styles/ holds more such
 cells, with a README that says which drawing feature each one holds. `make styles`, which `make
-test` runs, retargets every one of them and has signoff judge both rows (drc, lvs and original). A
-case that fails stays in and is listed in signoff/pending. `make styles` also runs the fixed list
+test` runs, retargets every one of them and has signoff judge both rows (drc, lvs and original on
+each, and abutment of the kr408 cells with each other in every flip), and streams each retargeted
+.mag through Magic to compare it with kinrow's GDS. A case that fails stays in and is listed in
+signoff/pending. `make styles` also runs the fixed list
 of inverter mutants in tests/cases/mutants/ (scripts/mutant_cases.sh): each must give the exit its
 list states, and a mutant that kinrow repairs is judged by signoff with the style cases. The reader accepts one nMOS row and one pMOS row, vertical gates, and no
 device across the n-well edge. Every shape keeps half its layer's spacing from the outline, so
