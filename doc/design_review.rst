@@ -232,7 +232,15 @@ signoff/pending.
        56.7 and 253.0, unit 10.7 and 22.7, library 4.6 and 4.5, xor 4.7 and 4.6, signoff-kr272
        11.2 and 25.2, signoff-kr408 (its fault build included) 25.0 and 41.4, styles 35.0 and
        62.5; 2 min 34 s in all. The CPU time, 414 s, over two puts the run at about 3.5 min on 2
-       cores.
+       cores. Since L2 the Makefile also sets ccache's locale sloppiness, and ``make test`` prints
+       ccache's hits and misses over the kr408 signoff step. In ``.ci/run`` on a clean clone of
+       commit 4e3478a (8 cores, empty HOME, cold cache) the fault's build took 43 of its 44
+       compiles from the cache (the patch changes one source file, src/rules/sky130.cpp), the
+       faults check took 16 s, and the steps took, in seconds of wall and CPU time: build 66.4 and
+       312.4, unit 10.9 and 35.2, library 10.4 and 10.4, xor 8.7 and 8.7, signoff-kr272 12.8 and
+       35.2, extracted 6.0 and 18.1, compare-check 21.5 and 21.5, characterise 61.9 and 246.2,
+       char-check 12.0 and 38.3, signoff-kr408 63.1 and 148.3, styles 61.9 and 114.9; 5 min 36 s
+       in all. The CPU time, 989 s, over two puts it at about 8.2 min on 2 cores.
    * - C3
      - An edge contract holding poly.6 cannot be met, because the tap cell would lose its cut.
      - major

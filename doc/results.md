@@ -4,7 +4,7 @@
 
 ## Delay against the source row
 
-Each cell is driven from a 50 ps ramp through one extracted sky130_fd_sc_hd__inv_1, on the netlists that `signoff extract` writes, with the kit's models at each corner. Delays are in ps at 50% of the supply, and each ratio is the larger of the rise and fall ratios of kr408 over kr272. The input slew is the cell's own input rising from 20 to 80% of the supply, as the kit's inv_1 drives it. A larger input capacitance slows that edge, and a cell whose switching point lies well below half the supply (a wide lvt nMOS) starts to fall early, which gives a short fall delay. Every figure below comes from `make test` at commit e8e60fb (its step `signoff run signoff/kr408.toml`, bench compare).
+Each cell is driven from a 50 ps ramp through one extracted sky130_fd_sc_hd__inv_1, on the netlists that `signoff extract` writes, with the kit's models at each corner. Delays are in ps at 50% of the supply, and each ratio is the larger of the rise and fall ratios of kr408 over kr272. The input slew is the cell's own input rising from 20 to 80% of the supply, as the kit's inv_1 drives it. A larger input capacitance slows that edge, and a cell whose switching point lies well below half the supply (a wide lvt nMOS) starts to fall early, which gives a short fall delay. Every figure below comes from `make test` at commit 4e3478a (its step `signoff run signoff/kr408.toml`, bench compare).
 
 ### 5 fF load
 
@@ -14,8 +14,8 @@ Each cell is driven from a 50 ps ramp through one extracted sky130_fd_sc_hd__inv
 | inv_1 | ss_100C_1v60 | 50.8 | 96.8 | 70.5 | 73.9 | 61.5 | 47.1 | 0.668 |
 | inv_4 | tt_025C_1v80 | 119.8 | 45.0 | 37.7 | 184.6 | 38.9 | 7.9 | 0.864 |
 | inv_4 | ss_100C_1v60 | 161.7 | 69.9 | 65.5 | 250.9 | 56.5 | 38.6 | 0.807 |
-| buf_2 | tt_025C_1v80 | 32.2 | 101.3 | 122.6 | 44.2 | 71.4 | 85.0 | 0.705 |
-| buf_2 | ss_100C_1v60 | 44.3 | 163.0 | 189.9 | 60.3 | 107.0 | 123.9 | 0.656 |
+| buf_2 | tt_025C_1v80 | 32.2 | 101.3 | 122.6 | 44.2 | 71.8 | 85.4 | 0.709 |
+| buf_2 | ss_100C_1v60 | 44.3 | 163.0 | 189.9 | 60.3 | 107.6 | 124.4 | 0.660 |
 | ce2_1 | tt_025C_1v80 | 37.5 | 128.9 | 64.9 | 53.9 | 81.2 | 38.2 | 0.630 |
 | ce2_1 | ss_100C_1v60 | 51.7 | 191.8 | 107.0 | 73.4 | 112.9 | 63.3 | 0.592 |
 | cgce2_1 | tt_025C_1v80 | 37.4 | 241.4 | 101.9 | 53.9 | 168.7 | 59.0 | 0.699 |
@@ -31,8 +31,8 @@ The load is four copies of the row's own inv_1 (kr408__inv_1 for the kr408 cells
 | inv_1 | ss_100C_1v60 | 50.6 | 132.2 | 83.7 | 70.9 | 104.7 | 68.8 | 0.822 |
 | inv_4 | tt_025C_1v80 | 118.9 | 52.2 | 42.8 | 185.7 | 51.3 | 21.9 | 0.983 |
 | inv_4 | ss_100C_1v60 | 154.2 | 79.5 | 72.0 | 252.9 | 72.5 | 54.8 | 0.912 |
-| buf_2 | tt_025C_1v80 | 32.2 | 115.5 | 130.0 | 44.2 | 90.1 | 97.2 | 0.780 |
-| buf_2 | ss_100C_1v60 | 44.3 | 181.2 | 200.1 | 60.3 | 128.9 | 139.6 | 0.712 |
+| buf_2 | tt_025C_1v80 | 32.2 | 115.5 | 130.0 | 44.2 | 90.5 | 97.5 | 0.783 |
+| buf_2 | ss_100C_1v60 | 44.3 | 181.2 | 200.1 | 60.3 | 129.5 | 140.0 | 0.715 |
 | ce2_1 | tt_025C_1v80 | 37.5 | 195.4 | 79.8 | 53.3 | 167.6 | 59.2 | 0.858 |
 | ce2_1 | ss_100C_1v60 | 51.7 | 274.1 | 130.3 | 72.9 | 211.1 | 93.9 | 0.770 |
 | cgce2_1 | tt_025C_1v80 | 37.4 | 350.2 | 123.3 | 53.9 | 309.0 | 86.2 | 0.882 |
