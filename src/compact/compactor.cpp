@@ -88,9 +88,9 @@ void addBumpConstraints(Pass &pass, const std::vector<Shape> &shapes, size_t bum
   }
 }
 
-// Two bumps that are npc.2 apart along one axis stay so; closer ones are joined when the npc is
-// drawn, and their join is judged with the finished cell. Two poly cuts whose npc Magic would bridge
-// into a gate are held npc.2 apart along y.
+// Two bumps that are npc.2 apart along one axis stay so, unless both are joined to the core band;
+// closer ones are joined when the npc is drawn, and the join is judged after the pass. Two poly cuts
+// whose joined npc broke an npc rule after an earlier y pass are held npc.2 apart along y.
 void addBumpPairs(Pass &pass, const std::vector<Shape> &shapes, const Context &context) {
   if (pass.axis == Axis::Y)
     for (const auto &[first, second] : context.cutsHeldApart) {
@@ -98,7 +98,7 @@ void addBumpPairs(Pass &pass, const std::vector<Shape> &shapes, const Context &c
       const size_t lower = firstBelow ? first : second;
       const size_t upper = firstBelow ? second : first;
       pass.graph.atLeast(pass.nodes[lower].second, pass.nodes[upper].first, kNpcReach,
-                         "npc.2 + licon.15 between poly cuts whose npc Magic bridges into a gate");
+                         "npc.2 + licon.15 between poly cuts whose joined npc breaks an npc rule");
     }
   std::vector<size_t> bumps;
   for (size_t index = 0; index < shapes.size(); ++index)
@@ -109,6 +109,10 @@ void addBumpPairs(Pass &pass, const std::vector<Shape> &shapes, const Context &c
       const Box &b = shapes[second].rect.box;
       if (low(a, pass.axis) > low(b, pass.axis) || (low(a, pass.axis) == low(b, pass.axis) && first >= second)) continue;
       if (npcJoined(a, b) || crossGap(a, b, pass.axis) >= kNpcSpacing) continue;
+      // joined to the core from opposite sides, the two merge through it
+      if (context.npcBand && shapes[first].coreJoined && shapes[second].coreJoined &&
+          shapes[first].coreSide != shapes[second].coreSide)
+        continue;
       pass.graph.atLeast(pass.nodes[first].second, pass.nodes[second].first, kNpcSpacing, "npc.2 between bumps");
     }
 }
@@ -544,6 +548,25 @@ void explainNpcBand(const Cell &source, const std::vector<Shape> &sourceShapes, 
   }
 }
 
+// The cell as the y pass left it, with the npc that the finished cell will carry.
+Cell npcProbe(const std::vector<Shape> &shapes, const Context &context, Coord width) {
+  Cell cell;
+  cell.outline = {0, 0, width, context.to->rowHeight};
+  std::vector<Box> bumps;
+  for (const auto &shape : shapes) {
+    if (shape.rect.layer == Layer::Npc) bumps.push_back(shape.rect.box);
+    cell.rects.push_back(shape.rect);  // the index of each shape's rect is the shape's
+  }
+  const Band &core = context.to->npc;
+  for (const auto &box : drawNpc(context.npcBand ? Box{0, core.low, width, core.high} : Box{}, bumps)) {
+    Rect rect;
+    rect.layer = Layer::Npc;
+    rect.box = box;
+    cell.rects.push_back(rect);
+  }
+  return cell;
+}
+
 void checkPass(const Cell &before, const std::vector<Shape> &shapes, Axis axis) {
   Cell after = shapesAsCell(shapes);
   std::string change = compareNets(before, after);
@@ -712,22 +735,33 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
   std::vector<Shape> beforeY = shapes;
   std::vector<Coord> extra;
   PassOutcome up;
+  // Pairs of poly cuts whose joined npc breaks a rule are held apart in the next pass. Where that
+  // pass cannot hold, the pairs are let go, and the finished cell's npc check names the fault.
+  std::set<std::pair<size_t, size_t>> heldBefore;
+  bool holding = true;
   for (int round = 0; round < 6; ++round) {
     shapes = beforeY;
     try {
       up = runPass(Axis::Y, shapes, context, extra, nullptr);
     } catch (const Error &error) {
-      if (context.npcBand && (error.id() == 801 || error.id() == 802))
-        explainNpcBand(drawn, beforeX, beforeY, context, extra);
+      const bool unsolved = error.id() == 801 || error.id() == 802;
+      if (unsolved && context.cutsHeldApart != heldBefore) {
+        context.cutsHeldApart = heldBefore;
+        holding = false;
+        continue;
+      }
+      if (context.npcBand && unsolved) explainNpcBand(drawn, beforeX, beforeY, context, extra);
       throw;
     }
     checkPass(start, shapes, Axis::Y);
     bool changed = false;
     extra = areaShortfalls(shapes, rules, extra, &changed);
-    for (const auto &pair : npcBridgesIntoGates(shapesAsCell(shapes)))
-      if (context.cutsHeldApart.insert(pair).second) changed = true;
+    heldBefore = context.cutsHeldApart;
+    if (holding)
+      for (const auto &pair : npcJoinFaults(npcProbe(shapes, context, width), to))
+        if (context.cutsHeldApart.insert(pair).second) changed = true;
     if (!changed) break;
-    if (round == 5) infeasibleError(804, "an area rule or an npc bridge still fails after six y passes");
+    if (round == 5) infeasibleError(804, "an area rule or an npc join still fails after six y passes");
   }
   checkLayout(shapes, context, "the y pass");
   result.constraintsY = up.constraints;

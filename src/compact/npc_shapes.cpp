@@ -60,8 +60,16 @@ std::vector<Box> drawNpc(const Box &core, const std::vector<Box> &bumps) {
   return magicClose(magicBridge(toBoxes(toRegion(shapes)), kNpcSpacing, kNpcSpacing), kJoin);
 }
 
-std::vector<std::string> npcFaults(const Cell &cell, const Template &row) {
-  std::vector<std::string> faults;
+namespace {
+
+struct NpcFault {
+  std::string text;
+  Box place;          // where it is, to find the cuts whose npc made it
+  bool betweenShapes;  // npc.1, npc.2, npc.4 or licon.13, rather than the core or the keep-out
+};
+
+std::vector<NpcFault> findNpcFaults(const Cell &cell, const Template &row) {
+  std::vector<NpcFault> faults;
   std::vector<Box> carried;
   for (const auto &rect : cell.rects)
     if (rect.layer == Layer::Npc) carried.push_back(rect.box);
@@ -76,7 +84,8 @@ std::vector<std::string> npcFaults(const Cell &cell, const Template &row) {
     core = {outline.x0, row.npc.low, outline.x1, row.npc.high};
     Region missing = toRegion({core}) - toRegion(carried);
     if (!missing.empty())
-      faults.push_back("the cell has npc but not the full-width core band " + formatBox(core) + " of " + row.name);
+      faults.push_back({"the cell has npc but not the full-width core band " + formatBox(core) + " of " + row.name,
+                        core, false});
   }
   Region withNeighbours = npc;
   if (!core.empty())
@@ -84,17 +93,19 @@ std::vector<std::string> npcFaults(const Cell &cell, const Template &row) {
 
   // NPC.1 AND NPC.2
   for (const auto &place : narrowPlaces(withNeighbours, kNpcWidth))
-    faults.push_back("npc is narrower than npc.1 (" + formatUm(kNpcWidth) + " um) at " + formatBox(place.edge) +
-                     ", lacking " + formatBox(place.missing) + ", near " + nearestCut(cell, place.missing));
+    faults.push_back({"npc is narrower than npc.1 (" + formatUm(kNpcWidth) + " um) at " + formatBox(place.edge) +
+                          ", lacking " + formatBox(place.missing) + ", near " + nearestCut(cell, place.missing),
+                      place.missing, true});
   std::vector<Box> extent = toBoxes(withNeighbours);
   Box frame = extent.front();
   for (const auto &box : extent) frame = frame.unite(box);
   frame = {frame.x0 - kBeyondOutline, frame.y0 - kBeyondOutline, frame.x1 + kBeyondOutline, frame.y1 + kBeyondOutline};
   Region space = toRegion({frame}) - withNeighbours;
   for (const auto &place : narrowPlaces(space, kNpcSpacing))
-    faults.push_back("npc shapes come closer than npc.2 (" + formatUm(kNpcSpacing) + " um) at " +
-                     formatBox(place.edge) + ", across " + formatBox(place.missing) + ", near " +
-                     nearestCut(cell, place.edge));
+    faults.push_back({"npc shapes come closer than npc.2 (" + formatUm(kNpcSpacing) + " um) at " +
+                          formatBox(place.edge) + ", across " + formatBox(place.missing) + ", near " +
+                          nearestCut(cell, place.edge),
+                      place.edge.unite(place.missing), true});
 
   // NPC.4 AND LICON.13
   const std::vector<Box> npcBoxes = toBoxes(npc);
@@ -105,10 +116,11 @@ std::vector<std::string> npcFaults(const Cell &cell, const Template &row) {
     const Coord need = gate ? kNpcToGate : kNpcToDiffCut;
     for (const auto &box : npcBoxes) {
       if (!closerThan(box, rect.box, need)) continue;
-      faults.push_back("npc " + formatBox(box) + " around " + nearestCut(cell, box) + " comes " +
-                       formatGap(box, rect.box) + " um from the " + (gate ? "gate " : "diff or tap cut ") +
-                       formatBox(rect.box) + ", under " + (gate ? "npc.4" : "licon.13") + " (" + formatUm(need) +
-                       " um)");
+      faults.push_back({"npc " + formatBox(box) + " around " + nearestCut(cell, box) + " comes " +
+                            formatGap(box, rect.box) + " um from the " + (gate ? "gate " : "diff or tap cut ") +
+                            formatBox(rect.box) + ", under " + (gate ? "npc.4" : "licon.13") + " (" +
+                            formatUm(need) + " um)",
+                        box, true});
       break;
     }
   }
@@ -120,24 +132,27 @@ std::vector<std::string> npcFaults(const Cell &cell, const Template &row) {
   for (const auto &box : toBoxes(bumps)) {
     if (box.x0 >= outline.x0 + keep && box.x1 <= outline.x1 - keep) continue;
     const Coord gap = std::min(box.x0 - outline.x0, outline.x1 - box.x1);
-    faults.push_back("npc " + formatBox(box) + " around " + nearestCut(cell, box) + " lies " + formatUm(gap) +
-                     " um from the outline, inside the npc keep-out of " + formatUm(keep) + " um of " + row.name);
+    faults.push_back({"npc " + formatBox(box) + " around " + nearestCut(cell, box) + " lies " + formatUm(gap) +
+                          " um from the outline, inside the npc keep-out of " + formatUm(keep) + " um of " + row.name,
+                      box, false});
   }
   return faults;
 }
 
-std::vector<std::pair<size_t, size_t>> npcBridgesIntoGates(const Cell &cell) {
-  std::vector<Box> faults;
-  const std::vector<Box> grown = generateNpc(cell);
-  for (const auto &rect : cell.rects) {
-    const bool gate = rect.role == Role::Gate;
-    const bool diffCut = rect.layer == Layer::Licon && (rect.role == Role::DiffCut || rect.role == Role::TapCut);
-    if (!gate && !diffCut) continue;
-    for (const auto &box : grown)
-      if (closerThan(box, rect.box, gate ? kNpcToGate : kNpcToDiffCut)) faults.push_back(box);
-  }
+}  // namespace
+
+std::vector<std::string> npcFaults(const Cell &cell, const Template &row) {
+  std::vector<std::string> texts;
+  for (const auto &fault : findNpcFaults(cell, row)) texts.push_back(fault.text);
+  return texts;
+}
+
+std::vector<std::pair<size_t, size_t>> npcJoinFaults(const Cell &cell, const Template &row) {
+  std::vector<Box> places;
+  for (const auto &fault : findNpcFaults(cell, row))
+    if (fault.betweenShapes) places.push_back(fault.place);
   std::vector<std::pair<size_t, size_t>> pairs;
-  if (faults.empty()) return pairs;
+  if (places.empty()) return pairs;
   std::vector<size_t> cuts;
   for (size_t index = 0; index < cell.rects.size(); ++index)
     if (cell.rects[index].layer == Layer::Licon && cell.rects[index].role == Role::PolyCut) cuts.push_back(index);
@@ -146,11 +161,9 @@ std::vector<std::pair<size_t, size_t>> npcBridgesIntoGates(const Cell &cell) {
       if (second <= first) continue;
       const Box a = grownBox(cell.rects[first].box, kNpcGrowth);
       const Box b = grownBox(cell.rects[second].box, kNpcGrowth);
-      const Coord dx = std::max(b.x0 - a.x1, a.x0 - b.x1);
-      const Coord dy = std::max(b.y0 - a.y1, a.y0 - b.y1);
-      if (dx <= 0 || dy <= 0 || dx >= kNpcSpacing || dy >= kNpcSpacing) continue;
-      const Box between = a.unite(b);
-      if (std::any_of(faults.begin(), faults.end(), [&](const Box &fault) { return fault.overlaps(between); }))
+      if (a.overlaps(b) || !npcJoined(a, b)) continue;
+      const Box around = grownBox(a.unite(b), kNpcSpacing / 2);
+      if (std::any_of(places.begin(), places.end(), [&](const Box &place) { return place.meets(around); }))
         pairs.push_back({first, second});
     }
   return pairs;

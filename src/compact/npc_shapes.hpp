@@ -32,10 +32,10 @@ std::vector<std::string> npcFaults(const Cell &cell, const Template &row);
 // Exits 2 (KR-0812) with the first fault.
 void checkNpc(const Cell &cell, const Template &row);
 
-// Magic bridges the npc it grows around two poly cuts that sit catercorner within npc.2 of each
-// other, and the bridge reaches past both. Of the cell's poly cuts (indices into cell.rects), the
-// pairs that Magic bridges where the npc it grows comes within npc.4 of a gate or licon.13 of a diff
-// or tap cut, each pair once, lower index first.
-std::vector<std::pair<size_t, size_t>> npcBridgesIntoGates(const Cell &cell);
+// Magic bridges the npc it grows around two poly cuts that lie within npc.2 of each other, and the
+// bridge can reach past both; the cell's own npc joins their bumps likewise. Of the cell's poly cuts
+// (indices into cell.rects), the pairs whose npc is joined but does not overlap, near a place where
+// the cell breaks npc.1, npc.2, npc.4 or licon.13, each pair once, lower index first.
+std::vector<std::pair<size_t, size_t>> npcJoinFaults(const Cell &cell, const Template &row);
 
 }  // namespace kinrow

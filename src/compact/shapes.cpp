@@ -223,7 +223,7 @@ std::vector<Shape> buildShapes(const Cell &cell, const Context &context) {
     bump.rect.box = {rect.box.x0 - kNpcGrowth, rect.box.y0 - kNpcGrowth, rect.box.x1 + kNpcGrowth,
                      rect.box.y1 + kNpcGrowth};
     const Coord middle = strip.present() ? (strip.low + strip.high) / 2 : from.nwell.low;
-    bump.coreSide = 2 * (rect.box.y0 + rect.box.y1) > 2 * middle ? 1 : -1;
+    bump.coreSide = rect.box.y0 + rect.box.y1 > 2 * middle ? 1 : -1;
     if (strip.present() && core.present()) {
       const Coord gap = std::max(strip.low - bump.rect.box.y1, bump.rect.box.y0 - strip.high);
       bump.coreJoined = gap < kNpcSpacing;

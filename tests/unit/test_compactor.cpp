@@ -429,6 +429,19 @@ TEST(Retarget, TheStackedPolyCutsOfALatchCarryBumps) {
   EXPECT_TRUE(npcFaults(cell, rows.to).empty());
 }
 
+// Bumps joined to the core band from opposite sides merge through it, whatever their gap in the
+// source. With the source's strip taken as y 1.05 to 1.40 um, the latch's cuts at y 0.845 and 1.525
+// carry bumps joined below and above it whose npc lies 0.285 um apart in the source, over the same
+// x at 2.47 um; in the target both reach into the core.
+TEST(Retarget, BumpsJoinedToTheCoreFromOppositeSidesNeedNoNpc2BetweenThem) {
+  Rows rows;
+  rows.from.npc = {1050, 1400};
+  const std::string name = kRoot + "/tests/cases/styles/kr272__latch_stack";
+  Subckt target = sizeSubckt(readSpice(name + ".spice").at(0), "kr408__latch_stack", rows.from, rows.to, {}).subckt;
+  RetargetResult result = retargetCell(readMag(name + ".mag"), rows.from, rows.to, target, sky130Rules());
+  EXPECT_TRUE(npcFaults(result.cell, rows.to).empty());
+}
+
 // CONTACT FILL
 // The nMOS cuts sit at y 0.275 and 0.615 (0.04 um above the band's foot, then the licon pitch), so a
 // third cut from 0.955 to 1.125 needs the diffusion to reach 1.165 with licon.5a: a width of 0.93 um.

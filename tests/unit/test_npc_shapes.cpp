@@ -230,33 +230,43 @@ TEST(NpcFaults, ALiconWithoutACutRoleIsAnError) {
   }
 }
 
-// MAGIC'S BRIDGES BETWEEN POLY CUTS
+// JOINED NPC THAT BREAKS A RULE
 // Two cuts catercorner, their grown npc 0.205 um apart in x and 0.21 um in y, as a retargeted kit
 // and2b_1 had them: Magic bridges the two, and the bridge reaches a pMOS gate at (2.24, 2.345) that
-// both cuts clear. The pair is named whichever cut is listed first; with the gate 0.2 um farther
-// right, or the cuts npc.2 apart, nothing is.
-TEST(NpcBridges, APairThatMagicBridgesIntoAGateIsNamedInEitherOrder) {
+// both cuts and their own npc clear. The pair is named whichever cut is listed first; with the gate
+// 0.2 um farther right, or the cuts npc.2 apart, nothing is.
+Cell twoCutsBesideAGate(const Box &high, const Box &low, bool swapped, Coord gateShift) {
+  const Template &row = targetRow();
+  Cell cell;
+  cell.name = "kr408__bridge_case";
+  cell.outline = {0, 0, 4600, row.rowHeight};
+  cell.rects.push_back(rect(Layer::Licon, swapped ? low : high, Role::PolyCut));
+  cell.rects.push_back(rect(Layer::Licon, swapped ? high : low, Role::PolyCut));
+  cell.rects.push_back(rect(Layer::Diff, {2240 + gateShift, 2345, 2390 + gateShift, 3845}, Role::Gate));
+  for (const auto &box : drawNpc({0, row.npc.low, 4600, row.npc.high}, {grown(high, kNpcGrowth)}))
+    cell.rects.push_back(rect(Layer::Npc, box));
+  return cell;
+}
+
+TEST(NpcJoins, APairThatMagicBridgesIntoAGateIsNamedInEitherOrder) {
+  const Template &row = targetRow();
   const Box high{1585, 2445, 1755, 2615};
   const Box low{2160, 1865, 2330, 2035};
   for (bool swapped : {false, true})
     for (Coord shift : {Coord{0}, Coord{200}}) {
-      Cell cell;
-      cell.rects.push_back(rect(Layer::Licon, swapped ? low : high, Role::PolyCut));
-      cell.rects.push_back(rect(Layer::Licon, swapped ? high : low, Role::PolyCut));
-      cell.rects.push_back(rect(Layer::Diff, {2240 + shift, 2345, 2390 + shift, 3845}, Role::Gate));
-      std::vector<std::pair<size_t, size_t>> pairs = npcBridgesIntoGates(cell);
+      Cell cell = twoCutsBesideAGate(high, low, swapped, shift);
+      std::vector<std::pair<size_t, size_t>> pairs = npcJoinFaults(cell, row);
       if (shift == 0) {
         ASSERT_EQ(pairs.size(), 1u) << swapped;
         EXPECT_EQ(pairs.front(), (std::pair<size_t, size_t>{0, 1}));
+        EXPECT_TRUE(mentions(npcFaults(cell, row), "npc.4")) << joined(npcFaults(cell, row));
       } else {
         EXPECT_TRUE(pairs.empty()) << swapped;
+        EXPECT_TRUE(npcFaults(cell, row).empty()) << joined(npcFaults(cell, row));
       }
     }
-  Cell apart;
-  apart.rects.push_back(rect(Layer::Licon, {1585, 2445 + 60, 1755, 2615 + 60}, Role::PolyCut));
-  apart.rects.push_back(rect(Layer::Licon, low, Role::PolyCut));
-  apart.rects.push_back(rect(Layer::Diff, {2240, 2345, 2390, 3845}, Role::Gate));
-  EXPECT_TRUE(npcBridgesIntoGates(apart).empty());
+  Cell apart = twoCutsBesideAGate({1585, 2505, 1755, 2675}, low, false, 0);
+  EXPECT_TRUE(npcJoinFaults(apart, row).empty());
 }
 
 }  // namespace
