@@ -334,8 +334,9 @@ signoff/pending.
        cuts. A bump joined to the strip in the source reaches into the core; any other keeps
        npc.2 from it. Bumps under npc.2 apart along both axes are joined, as Magic's bridge joins
        them, and the rest keep npc.2 along one axis. The npc is bridged and closed over gaps
-       under 0.27 um and written as MASKHINTS_NPC. Where Magic's own npc would bridge two cuts
-       into a gate, the y pass runs again with the pair held apart. The finished cell's npc, with
-       Magic's, is checked against npc.1, npc.2, npc.4, licon.13 and the keep-out (KR-0812).
+       under 0.27 um and written as MASKHINTS_NPC. Where the joined npc of two cuts (Magic's
+       bridge or the cell's own join) breaks an npc rule, the y pass runs again with the pair held
+       apart along y, and lets the pairs go if it cannot. The finished cell's npc, with Magic's,
+       is checked against npc.1, npc.2, npc.4, licon.13 and the keep-out (KR-0812).
      - The latch style case ``kr272__latch_stack`` through signoff drc and abutment in ``make
        styles``; kr408__dffsnu_1 comes with its own issue and stands in signoff/pending.

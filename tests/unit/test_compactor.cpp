@@ -396,7 +396,8 @@ TEST(Retarget, APolyCutThatCannotSitInTheNpcBandIsNamed) {
 
 // A latch drawn as the kit draws one (tests/cases/styles), with poly cuts at three heights, none
 // inside the source's strip: every cut outside the core band carries npc 0.1 um around it, every diff
-// and tap cut keeps licon.13 from the cell's npc, and the finished cell meets every npc rule.
+// and tap cut keeps licon.13 from the cell's npc, the finished cell meets every npc rule, and npc
+// reaches below the core band as well as above it.
 TEST(Retarget, TheStackedPolyCutsOfALatchCarryBumps) {
   Rows rows;
   const std::string name = kRoot + "/tests/cases/styles/kr272__latch_stack";
@@ -427,6 +428,14 @@ TEST(Retarget, TheStackedPolyCutsOfALatchCarryBumps) {
   }
   EXPECT_GT(outside, 0) << "no poly cut needed a bump";
   EXPECT_TRUE(npcFaults(cell, rows.to).empty());
+  // the cuts drawn below the strip keep their bumps below the core, those above it above
+  bool below = false, above = false;
+  for (const auto &piece : toBoxes(npc)) {
+    below = below || piece.y0 < rows.to.npc.low;
+    above = above || piece.y1 > rows.to.npc.high;
+  }
+  EXPECT_TRUE(below);
+  EXPECT_TRUE(above);
 }
 
 // Bumps joined to the core band from opposite sides merge through it, whatever their gap in the

@@ -79,9 +79,11 @@ keeps npc.2 (0.27 um) from it. Two bumps that are under 0.27 um apart along both
 joined, as Magic's bridge joins them in the source, and any other two keep npc.2 along one axis.
 Bumps keep 0.135 um, half of npc.2, from the left and right outline; the core keeps none. The
 cell's npc is the core and the bumps, bridged at close corners and closed over every gap under
-0.27 um. Where the npc that Magic grows around two poly cuts would be bridged into a gate or a
-diff cut (Magic bridges cuts that sit catercorner within npc.2 of each other), the y pass runs again
-with that pair held npc.2 + licon.15 apart along y. The contact fill keeps licon.13 from it, and the finished cell's npc, together with the
+0.27 um. Where the joined npc of two poly cuts (Magic's bridge between the npc it grows around
+them, or the cell's own join of their bumps) lies near a place that breaks npc.1, npc.2, npc.4 or
+licon.13, the y pass runs again with that pair held npc.2 + licon.15 apart along y; if that pass
+cannot hold, the pairs are let go and the check below names the fault. The contact fill keeps
+licon.13 from it, and the finished cell's npc, together with the
 npc that Magic grows around its cuts, must meet npc.1, npc.2, npc.4, licon.13 and the keep-out
 (KR-0812). The .mag carries it as MASKHINTS_NPC. The kr408 core keeps 0.09 um from both diff
 bands, and a template whose core comes nearer or is too short to hold a cut is refused. The
