@@ -281,21 +281,22 @@ signoff/pending.
        along the other become one area, which came 0.01 um from a third cut. Diffusion and tap
        cuts on one diffusion that overlap in part keep 0.175 um in each pass, cuts at 0.17 um
        keep their row or column, and the contact fill drops a candidate that Magic would join.
-     - Style cases ``kr272__latch_stack`` (poly cuts at two heights across its clock lines),
+     - Style cases ``kr272__latch_stack`` (poly cuts at three heights where its clock lines cross),
        ``kr272__mux2_low`` (a cut beside the nMOS row), ``kr272__nand3_high`` (a cut over the
        pMOS row) and ``kr272__nand2_stagger`` (the licon.2 case) through signoff drc, lvs,
        original and abutment in ``make styles``; unit tests ``NpcBumps.*``, ``NpcFaults.*``,
-       ``NpcBridges.*`` and ``ContactAreas.*``. A scratch probe, kept out of the project, ran
-       ``kinrow size`` and ``kinrow retarget`` on the 278 .mag files of the kit's hd library
-       whose names end in _1 or _2 at commit c176bc7: 243 retarget and none stops at KR-0811 (the
-       others stop at the reader's convention checks, KR-0703, 0715, 0721 and 0730, at the size
-       step, KR-0405, or at KR-0801 and 0802, 35 in all). dfxtp_1, dfrtp_1, dfbbn_1, dlxtp_1,
-       dlxtn_1, edfxtp_1 and mux2_1 are among the 243. ``signoff run --only drc,lvs`` on the 243
-       with kr408__tap_1, in the same scratch folder, passed drc on all but tap_2 (nwell.2a and
-       diff/tap.10 in the kit's tap cell retargeted) and lvs on all but
-       lpflow_clkbufkapwr_1 (its KAPWR port has no label on a drawn shape); o221a_1 and o221a_2
-       pass both. At commit 3296b4b, before the contact-area ties, the same run failed Magic's
-       licon.2 on o221a_1 and o221a_2 only, beside the same two.
+       ``NpcJoins.*`` and ``ContactAreas.*``. A scratch probe, kept out of the project, ran ``kinrow
+       size`` and ``kinrow retarget`` on the 278 .mag files of the kit's hd library whose names end
+       in _1 or _2 at commit 5c162ed: 241 retarget and none stops at KR-0811. Of the other 37, 30
+       stop at the reader's convention checks (KR-0703, 0715, 0721, 0730), 2 at the size step
+       (KR-0405), 1 at KR-0801, 1 at KR-0802, and 3 latches with reset (dlrbn_1, dlrbp_1, dlrtn_1)
+       at KR-0812, where the npc that joins two poly cuts comes within npc.4 of a gate and holding
+       the pair apart cannot hold. dfxtp_1, dfrtp_1, dfbbn_1, dlxtp_1, dlxtn_1, edfxtp_1 and
+       mux2_1 are among the 241. ``signoff run --only drc,lvs`` on the 241 with kr408__tap_1, in
+       the same scratch folder, passed drc on all but tap_2 (nwell.2a and diff/tap.10 in the kit's
+       tap cell retargeted) and lvs on all but lpflow_clkbufkapwr_1 (its KAPWR port has no label
+       on a drawn shape). At commit 3296b4b, before the contact-area ties, the same run failed
+       Magic's licon.2 on o221a_1 and o221a_2 as well.
    * - L2
      - In a clean-clone CI run with an empty HOME the dropped-spacing fault's build missed ccache
        on all 40 objects (304 s at -j1). A copy built with LANG set missed every entry made with
