@@ -20,3 +20,4 @@ draw/kr272__NAME.tcl`).
 | kr272__nand3_high | Y = !(A & B & C) | series nMOS on one diffusion with both middle nodes uncontacted; C's field poly turns right under the Y strap and up beside the pMOS diffusion, where its cut sits at y 2.125 um, inside the pMOS band |
 | kr272__latch_stack | Q follows D while CLK is high and holds while it is low | clocked-inverter latch behind a two-inverter clock buffer (CLK to CLK_N to CLK_B), 14 devices; poly cuts at three heights (y 0.845, 1.185 and 1.525 um), so that CLK_B runs low under the D pad and CLK_N high over it; the second clock inverter's gate is a poly bar under the CLK_B strap; CLK_N's field poly steps down under MN from the input stage's pMOS gate to the feedback stage's nMOS gate, and CLK_B's li1 crosses the step; MN's li1 runs over both feedback clock gates and rises through the uncontacted series nodes |
 | kr272__mux2_low | X = S ? A1 : A0 | two tri-state branches into M with their select devices next to M, an S inverter, and an output inverter of its own wider diffusion, 12 devices; the X strap fills the output drain, so M's gate bends back over the drain into the gap and is cut there beside the n-diffusion at y 0.615 um, inside the nMOS band; S_N's field poly rises under M from the A0 branch's nMOS gate to the A1 branch's pMOS gate, and S's li1 crosses it on the way down to the A1 branch's nMOS gate |
+| kr272__and2_low | X = A & B | a NOR2 of the two inputs' inverters, 8 devices on three diffusions; B_N's NOR gate turns right between the rows over the NOR's VGND source and comes down into the gap before B's inverter, where it is cut low beside the n-diffusion (y 0.365 to 0.535 um, 0.19 um from the diffusion on both sides), so the npc grown around the cut ends 0.34 um below the strip; the cut's li1 runs straight into the B_N drain strap; X steps from the NOR's nMOS middle over the uncontacted series node to its pMOS drain |
