@@ -282,8 +282,9 @@ signoff/pending.
        cuts on one diffusion that overlap in part keep 0.175 um in each pass, cuts at 0.17 um
        keep their row or column, and the contact fill drops a candidate that Magic would join.
      - Style cases ``kr272__latch_stack`` (poly cuts at three heights where its clock lines cross),
-       ``kr272__mux2_low`` (a cut beside the nMOS row), ``kr272__nand3_high`` (a cut over the
-       pMOS row) and ``kr272__nand2_stagger`` (the licon.2 case) through signoff drc, lvs,
+       ``kr272__mux2_low`` (a cut beside the nMOS row), ``kr272__and2_low`` (a cut drawn low
+       beside the nMOS row, whose bump stays npc.2 below the core), ``kr272__nand3_high`` (a cut
+       over the pMOS row) and ``kr272__nand2_stagger`` (the licon.2 case) through signoff drc, lvs,
        original and abutment in ``make styles``; unit tests ``NpcBumps.*``, ``NpcFaults.*``,
        ``NpcJoins.*`` and ``ContactAreas.*``. A scratch probe, kept out of the project, ran ``kinrow
        size`` and ``kinrow retarget`` on the 278 .mag files of the kit's hd library whose names end
