@@ -22,7 +22,7 @@ def log_text(ratio):
 
 
 class Results(unittest.TestCase):
-    def write(self, ratios, corners=CORNERS):
+    def write(self, ratios, corners=CORNERS, block=None):
         self.folder = tempfile.TemporaryDirectory()
         run = Path(self.folder.name) / "run"
         for corner in corners:
@@ -30,8 +30,13 @@ class Results(unittest.TestCase):
             log.parent.mkdir(parents=True)
             log.write_text(log_text(ratios[corner]))
         self.output = Path(self.folder.name) / "results.md"
-        return subprocess.run([sys.executable, str(SCRIPT), "--run", str(run), "--commit", "abc1234",
-                               "-o", str(self.output)], capture_output=True, text=True)
+        command = [sys.executable, str(SCRIPT), "--run", str(run), "--commit", "abc1234", "-o", str(self.output)]
+        if block is not None:
+            section = Path(self.folder.name) / "block.md"
+            if block != "missing":
+                section.write_text(block)
+            command += ["--block-section", str(section)]
+        return subprocess.run(command, capture_output=True, text=True)
 
     def tearDown(self):
         self.folder.cleanup()
@@ -56,6 +61,28 @@ class Results(unittest.TestCase):
         self.assertEqual(result.returncode, 1)
         self.assertIn("no compare log", result.stderr)
         self.assertFalse(self.output.exists())
+
+    def test_block_section(self):
+        block = "## Routed block\n\nEvery figure below comes from `make test` at commit abc1234.\n"
+        result = self.write({"tt_025C_1v80": 0.5, "ss_100C_1v60": 0.5}, block=block)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = self.output.read_text()
+        self.assertTrue(text.endswith("\n\n" + block), text[-300:])
+        self.assertEqual(text.count("## Routed block"), 1)
+
+    def test_no_block_section(self):
+        result = self.write({"tt_025C_1v80": 0.5, "ss_100C_1v60": 0.5})
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertNotIn("Routed block", self.output.read_text())
+
+    def test_bad_block_section(self):
+        for block, message in (("missing", "no block section"), ("\n", "is empty"),
+                               ("Routed block\n", "level-two heading")):
+            result = self.write({"tt_025C_1v80": 0.5, "ss_100C_1v60": 0.5}, block=block)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn(message, result.stderr)
+            self.assertFalse(self.output.exists())
+            self.folder.cleanup()
 
 
 if __name__ == "__main__":

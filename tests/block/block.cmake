@@ -1,0 +1,11 @@
+# BLOCK REPORT SCRIPT
+add_test(NAME block_report_script
+  COMMAND sh -c "exec \"\${PYTHON_EXE:-python3}\" tests/block/test_block_report.py"
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+set_tests_properties(block_report_script PROPERTIES TIMEOUT 60)
+
+# BLOCK PIPELINE BENCH
+add_test(NAME block_pipeline_bench
+  COMMAND sh tests/block/test_pipeline.sh
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+set_tests_properties(block_pipeline_bench PROPERTIES TIMEOUT 120)
