@@ -30,7 +30,7 @@ TARGET_LEF := $(CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef) \
               $(ROW_CELLS:%=build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__%.lef)
 SOURCE_LEF := $(CELLS:%=build/$(SOURCE_ROW)/lef/$(SOURCE_ROW)__%.lef)
 
-.PHONY: all tool library retarget views extracted characterise liberty test unit xor signoff styles bench mutants clean
+.PHONY: all tool library retarget views extracted characterise liberty block test unit xor signoff styles bench mutants clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -105,6 +105,18 @@ liberty:
 	$(PYTHON) char/verilog.py --lib build/views/$(TARGET_ROW)/lib/$(TARGET_ROW)__$(firstword $(CORNERS)).lib \
 	  --out build/views/$(TARGET_ROW)/verilog
 
+# ROUTED BLOCK
+# Every kr408 row cell placed and routed by OpenROAD (block/flow.tcl), streamed to GDS with the cells'
+# own layouts, timed by OpenSTA at both corners, and its netlist simulated with the simulation view.
+# The Liberty is the committed one unless BLOCK_LIB names another folder (make test takes the rebuilt).
+BLOCK_LIB ?= views/$(TARGET_ROW)/lib
+
+block: library
+	scripts/block.sh build/views/$(TARGET_ROW)/lef $(BLOCK_LIB) build/$(TARGET_ROW)/gds
+	scripts/block_sim.sh build/block/kr408_block_final.v build/block/sim
+	$(PYTHON) scripts/block_report.py --report build/block/report.txt --def build/block/placed.def \
+	  --lef build/views/$(TARGET_ROW)/lef/$(TARGET_ROW)__*.lef
+
 # TESTS
 unit: tool
 	cd build/tool && ctest --output-on-failure -j $(JOBS)
@@ -113,6 +125,7 @@ xor: library
 	tests/xor/xor_check.sh build/$(TARGET_ROW)/out $(CELLS:%=$(TARGET_ROW)__%) $(ROW_CELLS:%=$(TARGET_ROW)__%)
 
 signoff: characterise
+	$(MAKE) --no-print-directory block BLOCK_LIB=build/views/$(TARGET_ROW)/lib
 	signoff run signoff/$(SOURCE_ROW).toml --only drc,abutment,lvs,pex,original
 	signoff run signoff/$(TARGET_ROW).toml
 
@@ -127,6 +140,7 @@ test:
 	$(STEP) compare-check $(PYTHON) tests/compare/second_simulation.py
 	$(STEP) characterise $(MAKE) --no-print-directory liberty
 	$(STEP) char-check $(PYTHON) tests/char/second_simulation.py
+	$(STEP) block $(MAKE) --no-print-directory block BLOCK_LIB=build/views/$(TARGET_ROW)/lib
 	@scripts/ccache_stats.sh zero
 	$(STEP) signoff-$(TARGET_ROW) signoff run signoff/$(TARGET_ROW).toml
 	@scripts/ccache_stats.sh print "signoff-$(TARGET_ROW) (the fault's build)"

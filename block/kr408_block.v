@@ -5,8 +5,8 @@
 // pipeline's state c(i) at alternating polarity: y0 = c(0), y1 = !c(1), y2 = c(2) and so on. Every
 // transition of req_in is a token; it leaves as a transition of req_out. The fifth stage is the
 // clock-gated C-element, which passes a token only while CK is high. The block has no reset, and its
-// C-elements power up unknown. The testbench (block/tb_pipeline.v) forces the acknowledge nets in place of a
-// reset network.
+// C-elements power up unknown. The testbench (block/tb_pipeline.v) forces the acknowledge nets in
+// place of a reset network.
 module kr408_block (
     input  wire req_in,
     output wire ack_out,

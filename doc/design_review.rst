@@ -10,8 +10,8 @@ review of the changes that followed, with P5 and C2 added as their work landed. 
 signoff's abutment check on the first buffer and C-element. Rows L1, L2, N1 and N2 come from a
 third review, which measured landed work (layouts in the kit's style, the kit's own hd cells
 retargeted in a scratch folder, a clean-clone CI run with an empty HOME) and changed how npc is
-drawn. C1 comes with later work. Where the part that a row concerns is not built yet, the row says so and the case stands in
-signoff/pending.
+drawn. C1 came with the routed block. Where the part that a row concerns is not built yet, the
+row says so and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +132,12 @@ signoff/pending.
      - The Verilog keeps the last driven value when not driving, and Liberty keeps the three-state
        description. The pipeline netlist is simulated once.
      - The simulation view kr408_sim.v makes each C-element a UDP that holds its value, and
-       tests/char/test_verilog.py simulates it in Icarus across A != B and CK = 0. The Muller
-       pipeline netlist comes with the routed block (``kinrow:review:c_element_hold_model``).
+       tests/char/test_verilog.py simulates it in Icarus across A != B and CK = 0. The routed
+       block's Muller pipeline (block/kr408_block.v) runs in block/tb_pipeline.v on the source
+       netlist in the unit tests and on OpenROAD's routed netlist in ``make block``: ten tokens
+       arrive in order, and no stage output or port reads x or z after the reset. The unit test
+       also applies tests/faults/block_lost_token.patch, which ties one stage's acknowledge input
+       to its forward input, and the bench reports the token that did not arrive.
    * - P1
      - A source drawn in the kit's style (pMOS fingers on one full-band diffusion, contacts in
        columns, straight field poly, or a diffusion narrower at the gate than at its contacts) exits
@@ -214,6 +218,15 @@ signoff/pending.
        and commits 60ae596 and 3296b4b, which brought the bumps, left each of their GDS files
        byte for byte as before. The contact-area ties of L1 (commit c176bc7) then lined up
        buf_2's contact columns and moved its gates by 0.06 um, at the same five sites.
+   * - C1
+     - Icarus Verilog on this machine stops at a trireg net ("sorry: trireg nets not supported"),
+       and signoff's logic check expects a three-state output to follow the rail it is pulled to,
+       so a model that holds its value fails both.
+     - blocker
+     - The library's Verilog drives z as Liberty says. A second, simulation view keeps the last
+       value with a sequential UDP, for the block testbench and the users.
+     - signoff's logic check on ce2_1 and cgce2_1 with the per-cell models; the block's pipeline
+       testbench on views/kr408/verilog/kr408_sim.v, whose models use no trireg.
    * - C2
      - The 2-core column of the CI budget added up to 76 min against the 60-min limit, and a later
        CI machine may have only 2 cores.

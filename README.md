@@ -12,7 +12,7 @@ On a fresh machine, from the project's root:
 
 ```
 make        # builds kinrow and the kr408 library (layouts, LEF, target schematics)
-make test   # unit tests, a rebuild from source, the .mag/GDS XOR, characterisation, both signoff runs and the style cases
+make test   # unit tests, a rebuild from source, the .mag/GDS XOR, characterisation, the routed block, both signoff runs and the style cases
 ```
 
 `.ci/run` installs the Debian packages that the build uses (cmake, g++, ccache, libboost-graph-dev,
@@ -42,10 +42,12 @@ the dropped-spacing fault compiles src/rules/sky130.cpp and takes the other 37 o
 cache.
 
 The project also needs these tools, which it does not install: Magic, netgen, KLayout, ngspice,
-OpenROAD, the sky130A kit under `$PDK_ROOT`, and `signoff`. Sign-off is the `signoff` command on
-the machine (`signoff help`), configured by signoff/kr408.toml and signoff/kr272.toml. Only a
-run whose last line is SIGNOFF PASS is signed off. Until every item of the specification is built,
-the kr408 run ends in SIGNOFF OPEN, and signoff/pending lists each open item with its reason.
+Icarus Verilog, OpenROAD with OpenSTA and the flow scripts' sky130hd platform under `$FLOW_HOME`
+(its technology LEF, tracks and RC rules), the sky130A kit under `$PDK_ROOT`, and `signoff`.
+Sign-off is the `signoff` command on the machine (`signoff help`), configured by
+signoff/kr408.toml and signoff/kr272.toml. Only a run whose last line is SIGNOFF PASS is signed
+off. Until every item of the specification is built, the kr408 run ends in SIGNOFF OPEN, and
+signoff/pending lists each open item with its reason.
 
 ## Rows
 
@@ -216,6 +218,38 @@ a step of `make test`, compares the inv_1 delays and energies, the ce2_1 enable 
 disable delay and the three-state capacitance at one table point with separately written ngspice
 decks.
 
+## Routed block
+
+`make block` places and routes every kr408 row cell in one OpenROAD block, in build/block, in a few
+seconds; `make test` runs it after characterisation, with the rebuilt Liberty, and prints its time.
+block/kr408_block.v is a two-phase Muller pipeline: four ce2_1 stages and one cgce2_1 stage, forward
+wires straight from stage to stage and one inv_1 on each acknowledge wire, so the stages hold the
+pipeline's state at alternating polarity. CK enables the last stage through buf_2 and inv_1, inv_4
+drives ack_out and buf_2 drives req_out. Each transition of req_in is a token; the producer may send
+the next one when ack_out equals req_in, and the consumer acknowledges by setting ack_in to the
+opposite of req_out.
+
+block/flow.tcl floorplans five rows of kr408site with the kit's routing tracks, places kr408__tap_1
+every 14 um in each row with alternate rows offset (the kit's LU.2 and LU.3 ask for a tap within
+15 um of every diffusion), draws met1 rails on the rows and 1.6 um met4 stripes that are the
+block's supply pins, places, routes on met1 to met3 (global and detailed), fills with fill_1 and
+fill_2, and writes the database, DEF and netlist. OpenROAD extracts the parasitics with the
+sky130hd platform's RC rules, and block/sta.tcl times the block in OpenSTA at tt_025C_1v80 and
+ss_100C_1v60 with the constraints in block/kr408_block.sdc. block/merge_gds.py streams the DEF to
+GDS with KLayout and takes each cell from its own GDS, with every port labelled on metal in the top
+cell. scripts/block_report.py reads the block's report, fails on a missing section or a line it
+cannot parse, and checks that the placed cells' areas (from the DEF and our LEF) over the printed
+utilisation give the core area. signoff's routed check judges the block's GDS with the kit's DRC and
+LVS. `signoff run signoff/kr408.toml --early` refuses this configuration, so that item stands in
+signoff/pending, and check_setup in OpenSTA stands in for it.
+
+Simulate with views/kr408/verilog/kr408_sim.v. The per-cell models drive z while a C-element holds,
+as Liberty says, so every waiting stage of a pipeline reads x with them. block/tb_pipeline.v runs
+the pipeline on the simulation view (`scripts/block_sim.sh NETLIST`), on the source netlist in the
+unit tests and on the routed netlist in `make block`. The cells have no reset: the bench forces
+the five acknowledge wires for a few ns to the levels of an empty pipeline and then releases them,
+as a stand-in for a reset that the block does not have.
+
 ## Folders
 
 | folder | contents |
@@ -229,4 +263,5 @@ decks.
 | signoff/ | signoff configurations, the locked limits and the pending list |
 | tests/ | unit tests, test cases, fixtures, the XOR check, the mutant score's tests and the planted faults |
 | benches/ | the compare bench |
+| block/ | the routed block's netlist, constraints, OpenROAD and OpenSTA scripts, GDS merge and pipeline testbench |
 | doc/ | design review, messages, results |
