@@ -237,11 +237,15 @@ fill_2, and writes the database, DEF and netlist. OpenROAD extracts the parasiti
 sky130hd platform's RC rules, and block/sta.tcl times the block in OpenSTA at tt_025C_1v80 and
 ss_100C_1v60 with the constraints in block/kr408_block.sdc. block/merge_gds.py streams the DEF to
 GDS with KLayout and takes each cell from its own GDS, with every port labelled on metal in the top
-cell. scripts/block_report.py reads the block's report, fails on a missing section or a line it
-cannot parse, and checks that the placed cells' areas (from the DEF and our LEF) over the printed
-utilisation give the core area. signoff's routed check judges the block's GDS with the kit's DRC and
-LVS. `signoff run signoff/kr408.toml --early` refuses this configuration, so that item stands in
-signoff/pending, and check_setup in OpenSTA stands in for it.
+cell. OpenSTA cuts each loop that an acknowledge wire closes at the stage's B pin, so the forward
+arcs stay timed, and its worst path at both corners starts at the falling CK edge and passes the
+clock-gated stage's three-state disable arc to req_out. scripts/block_report.py reads the block's
+report, fails on a missing section or a line it cannot parse, and checks that the placed cells'
+areas (from the DEF and our LEF) over the printed utilisation give the core area. It also fails on
+a port without a delay or an unconstrained endpoint other than the supplies in OpenSTA's
+check_setup. signoff's routed check judges the block's GDS with the kit's DRC and LVS.
+`signoff run signoff/kr408.toml --early` refuses this configuration, so that item stands in
+signoff/pending, and check_setup stands in for it. doc/results.md gives the block's figures.
 
 Simulate with views/kr408/verilog/kr408_sim.v. The per-cell models drive z while a C-element holds,
 as Liberty says, so every waiting stage of a pipeline reads x with them. block/tb_pipeline.v runs
