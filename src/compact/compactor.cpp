@@ -671,7 +671,7 @@ void checkPorts(const Cell &cell, const Subckt &target) {
 }
 
 RetargetResult retargetCell(const Cell &source, const Template &from, const Template &to, const Subckt &target,
-                            const RuleTable &rules) {
+                            const RuleTable &rules, const PassLimits &limits) {
   checkEdgeContract(to, rules);
   Cell drawn = source;
   assignNets(drawn);
@@ -715,16 +715,20 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
 
   // X PASS
   // A pin squeezed between its neighbours may find no track in the narrowest cell, so the cell
-  // grows a site at a time, up to three, before the tool gives up.
+  // grows a site at a time, up to the limit, before the tool gives up.
   PassOutcome across;
   std::vector<Shape> beforeX = shapes;
   for (Coord extraSites = 0;; ++extraSites) {
     try {
       shapes = beforeX;
       across = runPass(Axis::X, shapes, context, {}, &width, extraSites);
+      result.extraSites = static_cast<int>(extraSites);
       break;
     } catch (const Error &error) {
-      if (error.id() != 802 || extraSites == 3) throw;
+      if (error.id() != 802) throw;
+      if (extraSites == limits.extraSites)
+        infeasibleError(813, "the x pass added its " + std::to_string(limits.extraSites) +
+                                 " extra sites and a pin still finds no track: " + error.what());
     }
   }
   checkPass(start, shapes, Axis::X);
@@ -739,8 +743,12 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
   // pass cannot hold, the pairs are let go, and the finished cell's npc check names the fault.
   std::set<std::pair<size_t, size_t>> heldBefore;
   bool holding = true;
-  for (int round = 0; round < 6; ++round) {
+  for (int round = 0;; ++round) {
+    if (round == limits.yRounds)
+      infeasibleError(804, "an area rule or an npc join still fails after " + std::to_string(limits.yRounds) +
+                               " y passes");
     shapes = beforeY;
+    result.yPasses = round + 1;
     try {
       up = runPass(Axis::Y, shapes, context, extra, nullptr);
     } catch (const Error &error) {
@@ -761,10 +769,10 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
       for (const auto &pair : npcJoinFaults(npcProbe(shapes, context, width), to))
         if (context.cutsHeldApart.insert(pair).second) changed = true;
     if (!changed) break;
-    if (round == 5) infeasibleError(804, "an area rule or an npc join still fails after six y passes");
   }
   checkLayout(shapes, context, "the y pass");
   result.constraintsY = up.constraints;
+  result.cutsHeldApart = context.cutsHeldApart.size();
 
   // NPC
   std::vector<Box> bumps;
@@ -806,6 +814,7 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
     label.box = shape.rect.box;
     cell.labels.push_back(label);
   }
+  cell.name = target.name;
   checkNpc(cell, to);
 
   std::ostringstream report;
@@ -817,7 +826,9 @@ RetargetResult retargetCell(const Cell &source, const Template &from, const Temp
   report << "constraints = " << result.constraintsX << " in x, " << result.constraintsY << " in y\n";
   report << "pairs = " << across.pairs << " in x, " << up.pairs << " in y\n";
   report << "shapes = " << moved << ", " << perShape << " constraints per shape and pass\n";
-  report << "npc bumps = " << bumps.size() << "\n";
+  report << "passes = " << result.extraSites + 1 << " in x, " << result.yPasses << " in y; sites added for pin tracks = "
+         << result.extraSites << "\n";
+  report << "npc bumps = " << bumps.size() << ", poly cut pairs held apart = " << result.cutsHeldApart << "\n";
   report << "contact fill = " << fill.added << " licon in " << fill.columns << " columns, " << fill.dropped
          << " candidates dropped\n";
   report << "\n| device | type | width (um) | length (um) | gate |\n|---|---|---|---|---|\n";

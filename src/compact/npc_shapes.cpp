@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 
 #include "compact/layout_check.hpp"
 #include "geometry/errors.hpp"
@@ -156,17 +157,40 @@ std::vector<std::pair<size_t, size_t>> npcJoinFaults(const Cell &cell, const Tem
   std::vector<size_t> cuts;
   for (size_t index = 0; index < cell.rects.size(); ++index)
     if (cell.rects[index].layer == Layer::Licon && cell.rects[index].role == Role::PolyCut) cuts.push_back(index);
+
+  // JOINED PAIRS
+  struct Joined {
+    std::pair<size_t, size_t> cuts;
+    Box around;
+    std::vector<Box> bridge;  // what the join adds to the two grown cuts
+  };
+  std::vector<Joined> joined;
   for (size_t first : cuts)
     for (size_t second : cuts) {
       if (second <= first) continue;
       const Box a = grownBox(cell.rects[first].box, kNpcGrowth);
       const Box b = grownBox(cell.rects[second].box, kNpcGrowth);
       if (a.overlaps(b) || !npcJoined(a, b)) continue;
-      const Box around = grownBox(a.unite(b), kNpcSpacing / 2);
-      if (std::any_of(places.begin(), places.end(), [&](const Box &place) { return place.meets(around); }))
-        pairs.push_back({first, second});
+      joined.push_back({{first, second}, grownBox(a.unite(b), kNpcSpacing / 2),
+                        toBoxes(toRegion(drawNpc({}, {a, b})) - toRegion({a, b}))});
     }
-  return pairs;
+
+  // A place is laid to the pairs whose bridge reaches it, or, where no bridge does, to every joined
+  // pair near it.
+  std::set<std::pair<size_t, size_t>> chosen;
+  for (const auto &place : places) {
+    const Box touching = grownBox(place, kGrid);
+    bool found = false;
+    for (const auto &pair : joined)
+      if (std::any_of(pair.bridge.begin(), pair.bridge.end(), [&](const Box &box) { return box.meets(touching); })) {
+        chosen.insert(pair.cuts);
+        found = true;
+      }
+    if (found) continue;
+    for (const auto &pair : joined)
+      if (place.meets(pair.around)) chosen.insert(pair.cuts);
+  }
+  return {chosen.begin(), chosen.end()};
 }
 
 void checkNpc(const Cell &cell, const Template &row) {

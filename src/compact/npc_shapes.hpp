@@ -34,8 +34,9 @@ void checkNpc(const Cell &cell, const Template &row);
 
 // Magic bridges the npc it grows around two poly cuts that lie within npc.2 of each other, and the
 // bridge can reach past both; the cell's own npc joins their bumps likewise. Of the cell's poly cuts
-// (indices into cell.rects), the pairs whose npc is joined but does not overlap, near a place where
-// the cell breaks npc.1, npc.2, npc.4 or licon.13, each pair once, lower index first.
+// (indices into cell.rects), the pairs whose npc is joined but does not overlap and whose bridge
+// reaches a place where the cell breaks npc.1, npc.2, npc.4 or licon.13, each pair once, lower index
+// first. A place that no bridge reaches is laid to every such pair within half of npc.2 of it.
 std::vector<std::pair<size_t, size_t>> npcJoinFaults(const Cell &cell, const Template &row);
 
 }  // namespace kinrow

@@ -130,6 +130,42 @@ TEST(Tracks, NoTrackInTheWindowExitsTwo) {
   EXPECT_EQ(chooseTrack(150, 605, 230, 460, "A"), 690);
 }
 
+// PASS LIMITS
+// On a row whose pin tracks sit 0.07 um off the site grid, the inverter needs one site more than its
+// narrowest width. A limit of one extra site retargets it, and a limit of none stops at KR-0813.
+TEST(PassLimits, ExtraSitesAtTheLimitAndOneShort) {
+  Rows rows;
+  const Template offGrid = loadTemplate(kRoot + "/tests/cases/compact/kr408_pins_off_sites.toml");
+  const Cell source = readMag(kRoot + "/cells/kr272/kr272__inv_1.mag");
+  RetargetResult result = retargetCell(source, rows.from, offGrid, inverterTarget(1160, 1410), sky130Rules(), {1, 6});
+  EXPECT_EQ(result.extraSites, 1);
+  EXPECT_NE(result.report.find("sites added for pin tracks = 1"), std::string::npos) << result.report;
+  try {
+    retargetCell(source, rows.from, offGrid, inverterTarget(1160, 1410), sky130Rules(), {0, 6});
+    FAIL() << "a pin without a track was retargeted";
+  } catch (const Error &error) {
+    EXPECT_EQ(error.id(), 813);
+    EXPECT_EQ(error.exitCode(), kExitInfeasible);
+    EXPECT_NE(std::string(error.what()).find("finds no track"), std::string::npos) << error.what();
+  }
+}
+
+// The inverter settles in one y pass: a limit of one pass retargets it, a limit of none stops at
+// KR-0804.
+TEST(PassLimits, YPassesAtTheLimitAndOneShort) {
+  Rows rows;
+  const Cell source = readMag(kRoot + "/cells/kr272/kr272__inv_1.mag");
+  RetargetResult result = retargetCell(source, rows.from, rows.to, inverterTarget(1160, 1410), sky130Rules(), {3, 1});
+  EXPECT_EQ(result.yPasses, 1);
+  try {
+    retargetCell(source, rows.from, rows.to, inverterTarget(1160, 1410), sky130Rules(), {3, 0});
+    FAIL() << "a retarget ran a y pass past its limit";
+  } catch (const Error &error) {
+    EXPECT_EQ(error.id(), 804);
+    EXPECT_EQ(error.exitCode(), kExitInfeasible);
+  }
+}
+
 // NETS
 TEST(Nets, AMergeIsReported) {
   Cell before;

@@ -269,5 +269,42 @@ TEST(NpcJoins, APairThatMagicBridgesIntoAGateIsNamedInEitherOrder) {
   EXPECT_TRUE(npcJoinFaults(apart, row).empty());
 }
 
+// Three cuts side by side above an nMOS gate, as a kit latch with reset comes out of its first y
+// pass: the middle cut's npc keeps exactly npc.4 from the gate, and its npc overlaps the right cut's
+// by 0.255 um along y, so Magic widens their bridge to npc.1 and it dips 0.01 um toward the gate. The
+// left pair's bridge comes within npc.2 of the fault but does not reach it, so only the right pair is
+// named, whichever cut is listed first. With the right cut 0.015 um higher the join needs no widening.
+Cell threeCutsAboveAGate(const std::vector<Box> &cuts) {
+  const Template &row = targetRow();
+  Cell cell;
+  cell.name = "kr408__level_case";
+  cell.outline = {0, 0, 4600, row.rowHeight};
+  std::vector<Box> bumps;
+  for (const auto &cut : cuts) {
+    cell.rects.push_back(rect(Layer::Licon, cut, Role::PolyCut));
+    bumps.push_back(grown(cut, kNpcGrowth));
+  }
+  cell.rects.push_back(rect(Layer::Diff, {2235, 235, 2385, 1045}, Role::Gate));
+  for (const auto &box : drawNpc({0, row.npc.low, 4600, row.npc.high}, bumps)) cell.rects.push_back(rect(Layer::Npc, box));
+  return cell;
+}
+
+TEST(NpcJoins, OnlyThePairWhoseBridgeReachesTheFaultIsNamed) {
+  const Template &row = targetRow();
+  const Box left{1670, 1365, 1840, 1535};
+  const Box middle{2215, 1235, 2385, 1405};
+  const Box right{2825, 1120, 2995, 1290};
+  for (bool swapped : {false, true}) {
+    Cell cell = threeCutsAboveAGate(swapped ? std::vector<Box>{right, middle, left} : std::vector<Box>{left, middle, right});
+    EXPECT_TRUE(mentions(npcFaults(cell, row), "npc.4")) << joined(npcFaults(cell, row));
+    std::vector<std::pair<size_t, size_t>> pairs = npcJoinFaults(cell, row);
+    ASSERT_EQ(pairs.size(), 1u) << swapped;
+    EXPECT_EQ(pairs.front(), swapped ? (std::pair<size_t, size_t>{0, 1}) : (std::pair<size_t, size_t>{1, 2}));
+  }
+  const Box level{2825, 1135, 2995, 1305};
+  Cell clean = threeCutsAboveAGate({left, middle, level});
+  EXPECT_FALSE(mentions(npcFaults(clean, row), "npc.4")) << joined(npcFaults(clean, row));
+}
+
 }  // namespace
 }  // namespace kinrow

@@ -94,7 +94,7 @@ constraint system that cannot hold, or of a pass that changes the nets, exit 2.
 | KR-0801 | The constraints of a pass cannot all hold; the rules on the positive cycle are named. Exit 2. |
 | KR-0802 | A pin finds no track centre in its window. Exit 2. |
 | KR-0803 | A pass merged or split a net; the shapes are named. Exit 2. |
-| KR-0804 | An area rule (li.6, m1.6) still fails after the y pass widened the shape. Exit 2. |
+| KR-0804 | The y pass has run its six passes and an area rule (li.6, m1.6) or an npc join still fails. Exit 2. |
 | KR-0805 | A device was drawn at a size other than the target schematic's. Exit 2. |
 | KR-0806 | The contact fill joined or split nets; the shape is named. Exit 2. |
 | KR-0807 | After a pass or the contact fill, the devices recognised again from poly over diffusion differ from the targets: a channel that no gate made (a device the schematic does not hold), two devices in one channel, a channel that grew past its gate, a device whose gate no longer crosses its diffusion, a device at another width or length, or a device without diffusion past its gate by poly.7 or poly past its diffusion by poly.8. The device and its shapes are named. Exit 2. |
@@ -103,6 +103,7 @@ constraint system that cannot hold, or of a pass that changes the nets, exit 2.
 | KR-0810 | After the y pass or the contact fill, a cut is not enclosed by a layer it joins as an enclosure rule asks: on every side (licon.5a, licon.8, m1.4), or on both sides of one axis (licon.5c, licon.7, licon.8a, li.5, m1.5). Exit 2. |
 | KR-0811 | A cut cannot be held to the target row's npc core band: a poly cut that the source drew inside its row's strip, inside the core with 0.1 um of npc around it (licon.15), or a diff or tap cut 0.09 um clear of the core (licon.13). The cuts are held one at a time, and the first that the other rules keep out is named with its source line, with the failure it causes. Exit 2. |
 | KR-0812 | The finished cell's npc (the core band and the bumps, with what Magic grows around the poly cuts) breaks npc.1, npc.2, npc.4 or licon.13, lacks the core band, or comes within the npc keep-out of the left or right outline outside the core. The fault is named with the poly cut nearest it and the gate or cut it meets. Exit 2. |
+| KR-0813 | The x pass has added its three sites and a pin still finds no track centre in its window; the pin is named. Exit 2. |
 | KR-0900 | A tap or fill cell was asked for with fewer than one site. |
 | KR-0901 | The template's site is too narrow for the rail mcons (ct.2) or for a tap kept half of difftap.3 from both edges. |
 | KR-0902 | The template's li1 or met1 rail is too thin to hold a rail mcon with its enclosure (ct.4, m1.4). |
