@@ -82,9 +82,10 @@ joined, as Magic's bridge joins them in the source, and any other two keep npc.2
 Bumps keep 0.135 um, half of npc.2, from the left and right outline; the core keeps none. The
 cell's npc is the core and the bumps, bridged at close corners and closed over every gap under
 0.27 um. Where the joined npc of two poly cuts (Magic's bridge between the npc it grows around
-them, or the cell's own join of their bumps) lies near a place that breaks npc.1, npc.2, npc.4 or
-licon.13, the y pass runs again with that pair held npc.2 + licon.15 apart along y; if that pass
-cannot hold, the pairs are let go and the check below names the fault. The contact fill keeps
+them, or the cell's own join of their bumps) reaches a place that breaks npc.1, npc.2, npc.4 or
+licon.13, the y pass runs again with that pair held npc.2 + licon.15 apart along y. A place that no
+bridge reaches is laid to every joined pair within 0.135 um of it. If that pass cannot hold, the
+pairs are let go and the check below names the fault. The contact fill keeps
 licon.13 from it, and the finished cell's npc, together with the
 npc that Magic grows around its cuts, must meet npc.1, npc.2, npc.4, licon.13 and the keep-out
 (KR-0812). The .mag carries it as MASKHINTS_NPC. The kr408 core keeps 0.09 um from both diff
@@ -128,6 +129,10 @@ along each pass, and every grown source, drain and tap diffusion is filled with 
 pitch under its li1 strap. The report gives the constraint count per shape and what the fill added
 and dropped. A gate drawn against an edge of its source band stays on that edge of the target band,
 and any other gate floats inside its band.
+
+kinrow bounds its passes by count and never by time. The x pass adds at most three sites for a pin
+that finds no track (then KR-0813), and the y pass runs at most six times for area rules and npc
+joins (then KR-0804). The report gives the passes that a cell took and the pairs held apart.
 
 kinrow stops rather than write a layout that differs from what it was asked to draw. A source that
 Magic would read otherwise is bad input (exit 1, with file and line): overlapping tiles of two
