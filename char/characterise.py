@@ -25,6 +25,7 @@ PULL = 0.5e-9               # a floating output is pulled to the other rail befo
 PULL_GAP = 20e-12
 LEAD = 0.3e-9
 SETTLED = 0.05              # share of the swing left at the end of every window
+LARGEST_STEP = 10e-12       # of every transient
 DISABLE_SHARE = 0.1         # a disabled output carries this share of its held current
 
 
@@ -251,7 +252,7 @@ class Schedule:
     pull: list = field(default_factory=list)      # [(time, control volts)]
     pull_level: list = field(default_factory=list)
     windows: list = field(default_factory=list)
-    stop: float = 0.0
+    stop: float = None
 
 
 def approach(cell, before, rail):
@@ -338,6 +339,23 @@ class Run:
     slew: float
     schedule: Schedule
     hold: str                      # "events", "mid" or "sweep"
+    step: float = None             # largest time step
+
+
+def positive(value):
+    return isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def tran_line(cell, run):
+    """The transient of one run, bounded by its stop time and its largest step."""
+    if not positive(run.schedule.stop):
+        raise CharError(f"{cell.name}: transient {run.name} has no stop time")
+    if not positive(run.step):
+        raise CharError(f"{cell.name}: transient {run.name} has no largest step")
+    if run.step > LARGEST_STEP:
+        raise CharError(f"{cell.name}: transient {run.name} has a largest step of {run.step * 1e12:.4g} ps, "
+                        f"over {LARGEST_STEP * 1e12:.4g} ps")
+    return f"tran 1p {run.schedule.stop:.6g} 0 {run.step:.3g}"
 
 
 def deck_text(cell, netlist, corner, runs, pdk_root, leak_states):
@@ -367,8 +385,7 @@ def deck_text(cell, netlist, corner, runs, pdk_root, leak_states):
         lines.append(f"alter @vpull[pwl] = [ {pwl(plan.pull_level)} ]")
         lines.append(f"alter @vcontrol[pwl] = [ {pwl(plan.pull)} ]")
         lines.append(f"alter @cload[capacitance] = {max(run.load, 1e-18):.6g}")
-        step = min(max(run.slew / 20, 1e-12), 10e-12)
-        lines.append(f"tran 1p {plan.stop:.6g} 0 {step:.3g}")
+        lines.append(tran_line(cell, run))
         lines.append(f"wrdata {run.name}.dat {' '.join(vectors)}")
         lines.append("destroy all")
     # Leakage: every state at DC, each input held by its own source.
@@ -387,7 +404,7 @@ def deck_text(cell, netlist, corner, runs, pdk_root, leak_states):
 
 
 # RUN
-def run_ngspice(deck, folder, timeout):
+def run_ngspice(deck, folder):
     # Waves of an earlier run must not stand in for a transient that wrote nothing.
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -396,23 +413,20 @@ def run_ngspice(deck, folder, timeout):
     with open(folder / "char.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "char.sp"], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT)
-        started = time.monotonic()
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - started > timeout:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise CharError(f"ngspice ran past {timeout:.0f} s; see {folder / 'char.log'}")
-            time.sleep(0.05)
+        # Reaped here for its CPU time, so Popen is told the exit code.
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "char.log").read_text()
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                         r"can't find|not found|unknown|undefined", line, re.I)]
     if process.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit {process.returncode}"
+        if bad:
+            reason = bad[0].strip()
+        elif process.returncode < 0:
+            reason = f"signal {-process.returncode}"
+        else:
+            reason = f"exit {process.returncode}"
         raise CharError(f"ngspice failed ({reason}); see {folder / 'char.log'}")
     return text, usage.ru_utime + usage.ru_stime
 
@@ -551,17 +565,21 @@ def plans(cell, entry, slews, loads, vdd):
     if cell.function and not arcs:
         raise CharError(f"{cell.name}: no input change moves the output")
     runs = []
+
+    def add(name, load, slew, plan, hold):
+        runs.append(Run(name, load, slew, plan, hold, step=min(max(slew / 20, 1e-12), LARGEST_STEP)))
+
     for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
-        runs.append(Run(f"grid_{i}_{j}", load, slew, schedule(cell, arcs, slew, settle_time(entry, load), vdd), "events"))
+        add(f"grid_{i}_{j}", load, slew, schedule(cell, arcs, slew, settle_time(entry, load), vdd), "events")
     if cell.function:
-        runs.append(Run("capacitance", loads[0], slews[0],
-                        schedule(cell, events, slews[0], settle_time(entry, loads[0]), vdd), "events"))
+        add("capacitance", loads[0], slews[0], schedule(cell, events, slews[0], settle_time(entry, loads[0]), vdd),
+            "events")
     for i, slew in enumerate(slews if disables else []):
         plan = schedule(cell, disables, slew, settle_time(entry, 0), vdd, pull_enabled=False)
         plan.pull, plan.pull_level = [(0.0, 1.0)], [(0.0, vdd / 2)]
-        runs.append(Run(f"disable_{i}", 0.0, slew, plan, "mid"))
+        add(f"disable_{i}", 0.0, slew, plan, "mid")
     if cell.three_state:
-        runs.append(Run("off", 0.0, slews[0], off_schedule(cell, vdd), "sweep"))
+        add("off", 0.0, slews[0], off_schedule(cell, vdd), "sweep")
     return runs
 
 
@@ -608,14 +626,14 @@ def flipped(sense):
     return {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[sense]
 
 
-def measure(cell, entry, corner, slews, loads, folder, pdk_root, timeout):
+def measure(cell, entry, corner, slews, loads, folder, pdk_root):
     vdd = corner["vdd"]
     if not cell.function:
         return {"cpu": 0.0, "leakage": []}
     runs = plans(cell, entry, slews, loads, vdd)
     states = cell.states()
     netlist = Path(entry["netlist"]).resolve()
-    text, cpu = run_ngspice(deck_text(cell, netlist, corner, runs, pdk_root, states), folder, timeout)
+    text, cpu = run_ngspice(deck_text(cell, netlist, corner, runs, pdk_root, states), folder)
     leak = read_values(text, [f"leak{number}" for number in range(len(states))])
     result = {"cpu": cpu, "leakage": [(state, leak[f"leak{number}"]) for number, state in enumerate(states)]}
     waves = {run.name: read_waves(folder / f"{run.name}.dat") for run in runs}
@@ -923,7 +941,7 @@ def load_config(path, limits):
     return config, corners, slews
 
 
-def characterise(config, corner, slews, work, pdk_root, pool, timeout, chosen):
+def characterise(config, corner, slews, work, pdk_root, pool, chosen):
     names = [name for name in config["cell"] if not chosen or name in chosen]
     results, started = {}, time.monotonic()
 
@@ -933,7 +951,7 @@ def characterise(config, corner, slews, work, pdk_root, pool, timeout, chosen):
         cell = Cell(name, entry, ports_of(entry, name))
         loads = [value * 1e-12 for value in entry.get("loads_pf", [])]
         folder = Path(work) / corner["name"] / name
-        return cell, entry, loads, measure(cell, entry, corner, slews, loads, folder, pdk_root, timeout)
+        return cell, entry, loads, measure(cell, entry, corner, slews, loads, folder, pdk_root)
 
     futures = {name: pool.submit(one, name) for name in names}
     for name, future in futures.items():
@@ -959,7 +977,6 @@ def main(argv=None):
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--cells", nargs="*", default=[])
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--timeout", type=float, default=600, help="seconds for one ngspice process")
     args = parser.parse_args(argv)
 
     config, corners, slews = load_config(args.config, args.limits)
@@ -978,7 +995,7 @@ def main(argv=None):
     written = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         def corner_run(name):
-            return name, characterise(config, corners[name], slews, args.work, pdk_root, pool, args.timeout, args.cells)
+            return name, characterise(config, corners[name], slews, args.work, pdk_root, pool, args.cells)
 
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(args.corners)) as corner_pool:
             for name, (text, wall, cpu) in corner_pool.map(corner_run, args.corners):

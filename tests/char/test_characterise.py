@@ -1,5 +1,4 @@
 import contextlib
-import gc
 import io
 import itertools
 import os
@@ -7,7 +6,6 @@ import subprocess
 import sys
 import tempfile
 import unittest
-import warnings
 from pathlib import Path
 from unittest import mock
 
@@ -414,25 +412,31 @@ class RunNgspice(FakeNgspice):
     def test_exit_status(self):
         self.fake("exit 1")
         with self.assertRaisesRegex(CharError, r"ngspice failed \(exit 1\)"):
-            characterise.run_ngspice("deck\n", self.root / "work", 20)
+            characterise.run_ngspice("deck\n", self.root / "work")
 
     def test_error_line(self):
         self.fake('echo "Error: unknown subckt: xdut"\nexit 0')
         with self.assertRaisesRegex(CharError, "ngspice failed \\(Error: unknown subckt"):
-            characterise.run_ngspice("deck\n", self.root / "work", 20)
+            characterise.run_ngspice("deck\n", self.root / "work")
 
-    def test_timeout(self):
-        self.fake("exec sleep 30")
-        # run_ngspice reaps the killed process itself, so the Popen object warns when it is collected.
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", ResourceWarning)
-            with self.assertRaisesRegex(CharError, "ran past"):
-                characterise.run_ngspice("deck\n", self.root / "work", 0.5)
-            gc.collect()
+    def test_killed(self):
+        self.fake("kill -9 $$")
+        with self.assertRaisesRegex(CharError, r"ngspice failed \(signal 9\)"):
+            characterise.run_ngspice("deck\n", self.root / "work")
+
+    def test_slow_run_is_waited_for(self):
+        self.fake("sleep 2\necho leak0 = 1e-12")
+        text, _ = characterise.run_ngspice("deck\n", self.root / "work")
+        self.assertIn("leak0 = 1e-12", text)
+
+    def test_cpu_time_of_the_child(self):
+        self.fake("i=0\nwhile [ $i -lt 200000 ]; do i=$((i + 1)); done\necho leak0 = 1e-12")
+        _, cpu = characterise.run_ngspice("deck\n", self.root / "work")
+        self.assertGreater(cpu, 0.01)
 
     def test_clean_run(self):
         self.fake("echo leak0 = 1e-12")
-        text, _ = characterise.run_ngspice("deck\n", self.root / "work", 20)
+        text, _ = characterise.run_ngspice("deck\n", self.root / "work")
         self.assertIn("leak0 = 1e-12", text)
         self.assertTrue((self.root / "work/.spiceinit").is_file())
 
@@ -445,16 +449,64 @@ class RunNgspice(FakeNgspice):
         corner = {"name": "tt_025C_1v80", "process": "tt", "vdd": VDD, "temp": 25}
         with self.assertRaisesRegex(CharError, r"ngspice wrote no .*\.dat"):
             characterise.measure(cell, {"netlist": str(netlist)}, corner, [10e-12, 50e-12], [1e-15, 5e-15],
-                                 self.root / "work", str(self.root / "pdk"), 20)
+                                 self.root / "work", str(self.root / "pdk"))
 
     def test_stale_waves(self):
         self.fake("echo leak0 = 1e-12\necho leak1 = 2e-12")
         (self.root / "work").mkdir()
         (self.root / "work/grid_0_0.dat").write_text("time v(out)\n0 1.8\n1e-9 0\n")
-        characterise.run_ngspice("deck\n", self.root / "work", 20)
+        characterise.run_ngspice("deck\n", self.root / "work")
         with self.assertRaisesRegex(CharError, "ngspice wrote no"):
             characterise.read_waves(self.root / "work/grid_0_0.dat")
 
+
+
+# TRANSIENTS
+class Transients(FakeNgspice):
+    corner = {"name": "tt_025C_1v80", "process": "tt", "vdd": VDD, "temp": 25}
+
+    def setUp(self):
+        super().setUp()
+        self.cell = characterise.Cell("kr408__inv_1", {"output": "Y", "function": "!A"},
+                                      ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+        # The sharper slew sets a step under the limit, the slower one a step at it.
+        self.runs = characterise.plans(self.cell, {}, [10e-12, 1.5e-9], [1e-15, 5e-15], VDD)
+
+    def deck(self):
+        return characterise.deck_text(self.cell, self.root / "kr408__inv_1.spice", self.corner, self.runs,
+                                      str(self.root / "pdk"), self.cell.states())
+
+    def test_every_transient_is_bounded(self):
+        lines = [line.split() for line in self.deck().splitlines() if line.startswith("tran ")]
+        self.assertEqual(len(lines), len(self.runs))
+        steps = set()
+        for fields, run in zip(lines, self.runs):
+            self.assertEqual(len(fields), 5, fields)
+            self.assertAlmostEqual(float(fields[2]), run.schedule.stop, delta=run.schedule.stop * 1e-5)
+            self.assertLessEqual(float(fields[4]), 10e-12)
+            steps.add(float(fields[4]))
+        self.assertEqual(steps, {1e-12, 10e-12})
+
+    def test_step_at_the_limit(self):
+        self.runs[0].step = 10e-12
+        self.assertIn(f"tran 1p {self.runs[0].schedule.stop:.6g} 0 1e-11\n", self.deck())
+
+    def test_step_just_past_the_limit(self):
+        self.runs[0].step = 10.01e-12
+        with self.assertRaisesRegex(CharError, "grid_0_0 has a largest step of 10.01 ps, over 10 ps"):
+            self.deck()
+
+    def test_no_step(self):
+        for step in (None, 0.0, -1e-12, float("nan"), "10p"):
+            self.runs[0].step = step
+            with self.subTest(step=step), self.assertRaisesRegex(CharError, "grid_0_0 has no largest step"):
+                self.deck()
+
+    def test_no_stop(self):
+        for stop in (None, 0.0, -1e-9, float("inf"), "8n"):
+            self.runs[-1].schedule.stop = stop
+            with self.subTest(stop=stop), self.assertRaisesRegex(CharError, "capacitance has no stop time"):
+                self.deck()
 
 # CONFIGURATION
 class Configuration(unittest.TestCase):
@@ -576,14 +628,38 @@ class Main(FakeNgspice):
         with contextlib.redirect_stdout(io.StringIO()):
             return characterise.main(["--config", str(config), "--limits", str(self.root / "limits.toml"),
                                       "--corners", "tt_025C_1v80", "--out", str(self.root / "out"),
-                                      "--work", str(self.root / "work"), "--jobs", "2", "--timeout", "20"])
+                                      "--work", str(self.root / "work"), "--jobs", "2"])
 
     def written(self):
         return sorted(path.name for path in (self.root / "out").glob("*"))
 
     def test_failed_cell_writes_nothing(self):
         self.fake("exit 1")
-        with self.assertRaisesRegex(CharError, "kr408__inv_1 at tt_025C_1v80: ngspice failed"):
+        with self.assertRaisesRegex(CharError, r"kr408__inv_1 at tt_025C_1v80: ngspice failed \(exit 1\)"):
+            self.run_main(FILL_ENTRY + INVERTER_ENTRY)
+        self.assertEqual(self.written(), [])
+
+    def test_killed_cell_writes_nothing(self):
+        self.fake("kill -9 $$")
+        with self.assertRaisesRegex(CharError, r"kr408__inv_1 at tt_025C_1v80: ngspice failed \(signal 9\)"):
+            self.run_main(FILL_ENTRY + INVERTER_ENTRY)
+        self.assertEqual(self.written(), [])
+
+    def test_erroring_cell_writes_nothing(self):
+        self.fake('echo "Error: unknown subckt: xdut"\necho leak0 = 1e-12\necho leak1 = 2e-12\nexit 0')
+        with self.assertRaisesRegex(CharError, "kr408__inv_1 at tt_025C_1v80: ngspice failed \\(Error: unknown"):
+            self.run_main(FILL_ENTRY + INVERTER_ENTRY)
+        self.assertEqual(self.written(), [])
+
+    def test_unparsed_value_writes_nothing(self):
+        self.fake("echo leak0 = 1e-12\necho leak1 = garbled")
+        with self.assertRaisesRegex(CharError, "kr408__inv_1 at tt_025C_1v80: unparsed value"):
+            self.run_main(FILL_ENTRY + INVERTER_ENTRY)
+        self.assertEqual(self.written(), [])
+
+    def test_unparsed_waves_write_nothing(self):
+        self.fake('echo leak0 = 1e-12\necho leak1 = 2e-12\nprintf "time v(out)\\n0 1.8\\n1e-9 0.9x\\n" > grid_0_0.dat')
+        with self.assertRaisesRegex(CharError, "kr408__inv_1 at tt_025C_1v80: .*grid_0_0.dat:3: unparsed line"):
             self.run_main(FILL_ENTRY + INVERTER_ENTRY)
         self.assertEqual(self.written(), [])
 

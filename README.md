@@ -183,9 +183,12 @@ specification's corners, read from signoff/kr408.limits.toml) into build/views/k
 Verilog models into build/views/kr408/verilog/. char/characterise.py runs one ngspice process per
 cell and corner, at most `nproc` at once, on the netlists that `signoff extract` writes, with the
 kit's combined models. Each process runs all of its cell's transients from one `.control` block
-and the script reads the waveforms that ngspice writes. char/kr408.toml lists the cells, their
-functions and their load index. The step prints its wall time and the CPU time of its ngspice
-processes for each corner.
+and the script reads the waveforms that ngspice writes. Every transient carries its stop time and
+a largest step of at most 10 ps, so the deck bounds the process's length, and the script refuses a
+plan that lacks either. No ngspice run is stopped by time, and a run that fails, prints an error or
+writes a value the script cannot read stops the step with no Liberty written. char/kr408.toml lists
+the cells, their functions and their load index. The step prints its wall time and the CPU time
+of its ngspice processes for each corner.
 
 | figure | how it is measured |
 | --- | --- |
