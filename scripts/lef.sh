@@ -11,9 +11,11 @@ mkdir -p "$3"
 log=$3/$2.lef.log
 lock=$(dirname "$0")/../build/lef.lock
 mkdir -p "$(dirname "$lock")"
+# An empty input ends a Magic whose script stops short of its quit, which would otherwise wait for commands
+# while it holds the lock.
 run() {
   flock "$lock" magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" scripts/lef.tcl "$@" \
-    >"$log" 2>&1
+    </dev/null >"$log" 2>&1
 }
 status=0
 for attempt in 1 2 3 4 5; do

@@ -26,7 +26,7 @@ INPUT_FALL = 5e-9
 FOLLOW_LEAD = 1e-9
 WINDOW = 1.5e-9
 STOP = 8e-9
-STEP = 1e-12
+STEP = 1e-12  # print step and largest step
 
 
 class BenchError(Exception):
@@ -186,7 +186,7 @@ def deck(cases, corner, vdd, includes, driver_ports):
                                           (INPUT_FALL - FOLLOW_LEAD + RAMP, 0)])]
     for case in cases:
         lines += case_lines(case, vdd, driver_ports)
-    lines.append(f".tran {STEP:.4g} {STOP:.4g}")
+    lines.append(f".tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}")
     for case in cases:
         lines += case_measures(case, vdd)
     lines.append(".end")

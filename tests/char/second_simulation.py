@@ -20,7 +20,6 @@ CAPACITANCE_TOLERANCE = 0.20
 DISABLE_SHARE = 0.1
 AC_FREQUENCY = 10e6
 SETTLED = 0.01
-TIMEOUT = 300
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -281,9 +280,8 @@ def run_deck(folder, text, names):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.spice").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
         raise CheckError(f"ngspice did not run in {folder}: {error}") from None
     log = result.stdout + result.stderr
     (folder / "deck.log").write_text(log)

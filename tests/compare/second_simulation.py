@@ -32,7 +32,7 @@ Vsource source 0 PWL(0 1.8 1.975n 1.8 2.025n 0 4.975n 0 5.025n 1.8)
 Xdriver source 0 0 vpwr vpwr a sky130_fd_sc_hd__inv_1
 Xcell a 0 0 vcell vcell y kr408__inv_1
 Cload y 0 5f
-.tran 0.2p 8n
+.tran 0.2p 8n 0 0.2p
 .control
 set num_threads=1
 set wr_singlescale

@@ -128,6 +128,10 @@ class Deck(unittest.TestCase):
         self.assertTrue(all(line.endswith(" kr272__inv_1") for line in loads))
         self.assertFalse(any(line.startswith("Cload") for line in lines))
 
+    def test_transient_bounded(self):
+        text = compare.deck([case()], "tt_025C_1v80", 1.8, [], ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+        self.assertEqual([line for line in text.splitlines() if line.startswith(".tran")], [".tran 1e-12 8e-09 0 1e-12"])
+
     def test_five_femtofarad_load(self):
         lines = compare.case_lines(case(), 1.8, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
         self.assertIn("Cload_inv_1_kr408_5ff out_inv_1_kr408_5ff 0 5.0f", lines)

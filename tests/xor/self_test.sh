@@ -33,7 +33,7 @@ mkdir -p "$work/good"
 cp "$source_mag" "$work/good/xorcell.mag"
 ( cd "$work" && XOR_DIRECTORY="$work/good" XOR_CELL=xorcell XOR_OUTPUT="$work/good/xorcell.gds" \
     magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$here/magic_gds.tcl" ) \
-    > "$work/reference.log" 2>&1
+    < /dev/null > "$work/reference.log" 2>&1
 if [ ! -s "$work/good/xorcell.gds" ]; then
   echo "FAIL reference: Magic wrote no GDS"
   cat "$work/reference.log"

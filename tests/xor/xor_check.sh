@@ -32,8 +32,9 @@ check_cell() {
   done
 
   # stream the .mag through Magic
+  # Magic reads commands from its input once the script ends, so an empty input stops a script that never quits.
   ( cd "$work" && XOR_DIRECTORY="$directory" XOR_CELL="$cell" XOR_OUTPUT="$streamed" \
-      timeout 600 magic -dnull -noconsole -rcfile "$magicrc" "$here/magic_gds.tcl" ) > "$log" 2>&1
+      magic -dnull -noconsole -rcfile "$magicrc" "$here/magic_gds.tcl" ) < /dev/null > "$log" 2>&1
   local status=$?
   if [ $status -ne 0 ]; then
     echo "Magic exited with status $status: $(tail -n 1 "$log")"

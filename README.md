@@ -162,7 +162,7 @@ is driven from a 50 ps ramp through the extracted kit inv_1, so that a larger in
 slows its own input, into 5 fF and into four copies of its row's inv_1. The arc of each cell
 (driven input, output, and the level of every other input) is in benches/compare/arcs.toml. A
 C-element's other input moves to the driven input's next level 1 ns before the driven edge, so
-that the output switches on that edge.
+that the output switches on that edge. The transient runs to 8 ns with a largest step of 1 ps.
 
 The bench prints the rise and fall delays at 50% of the supply, the input slew, the area from the
 LEF, the energy drawn from the cell's supply over one rise and one fall into 5 fF, and two ratios
