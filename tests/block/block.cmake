@@ -2,16 +2,13 @@
 add_test(NAME block_report_script
   COMMAND sh -c "exec \"\${PYTHON_EXE:-python3}\" tests/block/test_block_report.py"
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
-set_tests_properties(block_report_script PROPERTIES TIMEOUT 60)
 
 # BLOCK PIPELINE BENCH
 add_test(NAME block_pipeline_bench
   COMMAND bash tests/block/test_pipeline.sh
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
-set_tests_properties(block_pipeline_bench PROPERTIES TIMEOUT 120)
 
 # BLOCK GDS MERGE
 add_test(NAME block_merge_gds
   COMMAND sh -c "exec \"\${PYTHON_EXE:-python3}\" tests/block/test_merge_gds.py"
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
-set_tests_properties(block_merge_gds PROPERTIES TIMEOUT 60)

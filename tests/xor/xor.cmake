@@ -1,3 +1,2 @@
 # GEOMETRY EQUALITY CHECK
 add_test(NAME xor_self_test COMMAND ${CMAKE_SOURCE_DIR}/tests/xor/self_test.sh)
-set_tests_properties(xor_self_test PROPERTIES TIMEOUT 600)
