@@ -18,7 +18,8 @@ TARGET_TEMPLATE = "templates/kr408.toml"
 CHECKS = ("drc", "lvs")
 EDIT_KINDS = ("delete", "duplicate", "garble", "cut")
 PAST_TENSE = {"delete": "deleted", "duplicate": "duplicated", "garble": "garbled", "cut": "cut off"}
-RETARGET_SECONDS = 120
+# The y pass's six rounds and the x pass's three extra sites, each ending in exit 2.
+COUNT_STOPS = ("KR-0804", "KR-0813")
 
 CONFIG = """kind = "cells"
 kit = "sky130"
@@ -147,18 +148,24 @@ def draw(seed, count, lines):
 
 
 # RETARGET
-def run(command, log, timeout=None):
+def run(command, log):
     with open(ROOT / log, "w") as handle:
-        try:
-            return subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT,
-                                  timeout=timeout).returncode
-        except subprocess.TimeoutExpired:
-            return "timeout"
+        return subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+
+
+def log_lines(log):
+    return [line for line in Path(ROOT / log).read_text(errors="replace").splitlines() if line.strip()]
 
 
 def last_message(log):
-    lines = [line for line in Path(ROOT / log).read_text(errors="replace").splitlines() if line.strip()]
+    lines = log_lines(log)
     return lines[-1] if lines else ""
+
+
+def kinrow_message(log):
+    """The message that stopped kinrow, or the log's last line when it printed none."""
+    stops = [line for line in log_lines(log) if line.startswith("kinrow: ")]
+    return stops[-1] if stops else last_message(log)
 
 
 def retarget(tool, name, text, schematic):
@@ -180,8 +187,8 @@ def retarget(tool, name, text, schematic):
     status = run([tool, "retarget", "--source", str(OUTPUT / "source" / (source_cell + ".mag")), "--cell", cell,
                   "--from", SOURCE_TEMPLATE, "--to", TARGET_TEMPLATE,
                   "--schematic", str(OUTPUT / "spice" / (cell + ".spice")), "-o", str(OUTPUT / "run")],
-                 retarget_log, RETARGET_SECONDS)
-    message = last_message(retarget_log) if status != "timeout" else "no exit after %d s" % RETARGET_SECONDS
+                 retarget_log)
+    message = kinrow_message(retarget_log)
     if status == 0:
         for suffix, folder in ((".gds", "gds"), (".mag", "mag")):
             written = ROOT / OUTPUT / "run" / (cell + suffix)
@@ -191,7 +198,10 @@ def retarget(tool, name, text, schematic):
     return status, message
 
 
-def outcome(status):
+def outcome(status, message):
+    stop = re.match(r"kinrow: (KR-\d{4}): ", message)
+    if status == 2 and stop and stop.group(1) in COUNT_STOPS:
+        return "count"
     if status in (0, 1, 2):
         return status
     return "crash"
@@ -267,9 +277,9 @@ def judge(cells, jobs):
 
 # SCORE
 def score_lines(seed, count, mutants, results, verdicts, layer_names):
-    tally = {key: [] for key in (0, 1, 2, "crash")}
+    tally = {key: [] for key in (0, 1, 2, "count", "crash")}
     for name, edits, _ in mutants:
-        tally[outcome(results[name][0])].append(name)
+        tally[outcome(*results[name])].append(name)
     edits_of = {name: edits for name, edits, _ in mutants}
 
     def edits_text(name):
@@ -281,12 +291,15 @@ def score_lines(seed, count, mutants, results, verdicts, layer_names):
         "accepted (exit 0)          %4d" % len(tally[0]),
         "refused, bad input (1)     %4d" % len(tally[1]),
         "refused, infeasible (2)    %4d" % len(tally[2]),
+        "stopped by its count (2)   %4d" % len(tally["count"]),
         "crashed                    %4d" % len(tally["crash"]),
         "%d of %d accepted outputs fail drc or lvs" % (len(failing), len(tally[0])),
     ]
     for name in failing:
         failed = ["%s (%s)" % (check, listed(verdicts[name][check])) for check in CHECKS if check in verdicts[name]]
         lines.append("%s fails %s: %s" % (name, " and ".join(failed), edits_text(name)))
+    for name in tally["count"]:
+        lines.append("%s stopped by its count (%s): %s" % (name, results[name][1][len("kinrow: "):], edits_text(name)))
     for name in tally["crash"]:
         status, message = results[name]
         if isinstance(status, int):
@@ -300,12 +313,12 @@ def sentence(line):
 
 
 def markdown(lines):
-    counts = [line.rsplit(None, 1) for line in lines[1:5]]
+    counts = [line.rsplit(None, 1) for line in lines[1:6]]
     text = ["# Mutant score", "", sentence(lines[0]), "", "| outcome | mutants |", "| --- | --- |"]
     text += ["| %s | %s |" % (label.strip(), number) for label, number in counts]
-    text += ["", sentence(lines[5])]
-    if lines[6:]:
-        text += [""] + ["- " + line for line in lines[6:]]
+    text += ["", sentence(lines[6])]
+    if lines[7:]:
+        text += [""] + ["- " + line for line in lines[7:]]
     return "\n".join(text) + "\n"
 
 

@@ -29,6 +29,16 @@ exit "$FAKE_STATUS"
 """
 
 
+# Stands in for kinrow: size succeeds, and retarget runs the shell text in FAKE_RETARGET.
+FAKE_KINROW = """#!/bin/sh
+[ "$1" = size ] && exit 0
+eval "$FAKE_RETARGET"
+"""
+
+Y_PASS_STOP = "kinrow: KR-0804: an area rule or an npc join still fails after six y passes"
+X_PASS_STOP = "kinrow: KR-0813: a pin still finds no track after three extra sites"
+
+
 def changed_lines(before, after):
     return [(old, new) for old, new in zip(before, after) if old != new]
 
@@ -192,23 +202,92 @@ class Signoff(unittest.TestCase):
             self.judge(CASES / "report.json", 2)
 
 
+class Outcome(unittest.TestCase):
+    def test_stopped_by_a_count(self):
+        for message in (Y_PASS_STOP, X_PASS_STOP):
+            with self.subTest(message=message):
+                self.assertEqual(mutants.outcome(2, message), "count")
+
+    def test_other_infeasible_messages(self):
+        for message in ("kinrow: KR-0801: the constraints of the x pass cannot all hold",
+                        "kinrow: KR-0802: pin A finds no track centre in its window",
+                        "kinrow: KR-0803: the y pass merged nets A and Y (after KR-0804)"):
+            with self.subTest(message=message):
+                self.assertEqual(mutants.outcome(2, message), 2)
+
+    def test_count_message_with_another_exit(self):
+        self.assertEqual(mutants.outcome(1, Y_PASS_STOP), 1)
+        self.assertEqual(mutants.outcome(-9, Y_PASS_STOP), "crash")
+        self.assertEqual(mutants.outcome(3, X_PASS_STOP), "crash")
+
+    def test_missing_or_garbled_message(self):
+        for message in ("", "KR-0804: an area rule still fails", "kinrow: KR-08041: garbled",
+                        "kinrow: KR-804: garbled", "kinrow: internal error: KR-0804", "kinrow: KR-0804"):
+            with self.subTest(message=message):
+                self.assertEqual(mutants.outcome(2, message), 2)
+
+
+class Retarget(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.work = Path(self.folder.name)
+        self.tool = self.work / "kinrow"
+        self.tool.write_text(FAKE_KINROW)
+        self.tool.chmod(0o755)
+        for folder in ("source", "spice", "run", "gds", "mag", "log"):
+            (self.work / "out" / folder).mkdir(parents=True)
+        self.saved = mutants.OUTPUT
+        mutants.OUTPUT = self.work / "out"
+
+    def tearDown(self):
+        mutants.OUTPUT = self.saved
+        os.environ.pop("FAKE_RETARGET", None)
+        self.folder.cleanup()
+
+    def retarget(self, body):
+        os.environ["FAKE_RETARGET"] = body
+        status, message = mutants.retarget(str(self.tool), "m0001", "\n".join(SMALL) + "\n", "")
+        return mutants.outcome(status, message), message
+
+    def test_count_stop_among_other_output(self):
+        body = 'echo "y pass: 40 constraints"; echo "%s" >&2; echo "report written"; exit 2' % Y_PASS_STOP
+        self.assertEqual(self.retarget(body), ("count", Y_PASS_STOP))
+
+    def test_other_refusal(self):
+        body = 'echo "kinrow: KR-0801: the constraints of the x pass cannot all hold" >&2; exit 2'
+        self.assertEqual(self.retarget(body)[0], 2)
+
+    def test_exit_2_without_a_message(self):
+        self.assertEqual(self.retarget("exit 2"), (2, ""))
+
+    def test_killed(self):
+        self.assertEqual(self.retarget('echo "%s" >&2; kill -9 $$' % Y_PASS_STOP)[0], "crash")
+
+
 class Score(unittest.TestCase):
     def test_counts_and_failing_outputs(self):
         delete = mutants.make_edit(random.Random(1), "delete", SMALL, RECT)
-        drawn = [("m0001", [delete], ""), ("m0002", [delete], ""), ("m0003", [delete], ""),
-                 ("m0004", [delete], ""), ("m0005", [delete], "")]
+        names = ["m%04d" % number for number in range(1, 8)]
+        drawn = [(name, [delete], "") for name in names]
         results = {"m0001": (0, ""), "m0002": (0, ""), "m0003": (1, ""), "m0004": (-11, ""),
-                   "m0005": ("timeout", "no exit after 120 s")}
+                   "m0005": (2, Y_PASS_STOP), "m0006": (2, X_PASS_STOP),
+                   "m0007": (2, "kinrow: KR-0801: the constraints of the y pass cannot all hold")}
         verdicts = {"m0001": {}, "m0002": {"drc": ["li.1", "li.5", "li.1", "poly.8", "licon.5c"]}}
         lines = mutants.score_lines(7, 9, drawn, results, verdicts, mutants.layers(SMALL))
-        self.assertEqual(lines[1:6], [
-            "accepted (exit 0)             2", "refused, bad input (1)        1", "refused, infeasible (2)       0",
-            "crashed                       2", "1 of 2 accepted outputs fail drc or lvs"])
-        self.assertEqual(lines[6], "m0002 fails drc (li.1, li.5, poly.8 and 1 more): "
+        self.assertEqual(lines[1:7], [
+            "accepted (exit 0)             2", "refused, bad input (1)        1", "refused, infeasible (2)       1",
+            "stopped by its count (2)      2", "crashed                       1",
+            "1 of 2 accepted outputs fail drc or lvs"])
+        self.assertEqual(lines[7], "m0002 fails drc (li.1, li.5, poly.8 and 1 more): "
                                    "deleted line 6: rect 155 497 185 523 (poly)")
-        self.assertTrue(lines[7].startswith("m0004 crashed (signal 11): "))
-        self.assertTrue(lines[8].startswith("m0005 crashed (timeout, no exit after 120 s): "))
-        self.assertIn("| crashed | 2 |", mutants.markdown(lines))
+        self.assertEqual(lines[8], "m0005 stopped by its count (KR-0804: an area rule or an npc join still fails "
+                                   "after six y passes): deleted line 6: rect 155 497 185 523 (poly)")
+        self.assertTrue(lines[9].startswith("m0006 stopped by its count (KR-0813: "))
+        self.assertTrue(lines[10].startswith("m0004 crashed (signal 11): "))
+        self.assertEqual(len(lines), 11)
+        text = mutants.markdown(lines)
+        self.assertIn("| refused, infeasible (2) | 1 |\n| stopped by its count (2) | 2 |\n| crashed | 1 |\n", text)
+        self.assertIn("\n\n1 of 2 accepted outputs fail drc or lvs.\n\n- m0002 fails drc", text)
 
 
 class Command(unittest.TestCase):

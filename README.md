@@ -24,9 +24,14 @@ committed ones in views/kr408/.
 `make mutants SEED=7 COUNT=600` draws COUNT random edits of cells/kr272/kr272__inv_1.mag, each of
 one to three body lines deleted, duplicated, garbled or cut off. Every distinct source is retargeted
 as a cell of its own, and one signoff run judges drc and lvs on every output that kinrow accepted.
-The target prints how many sources kinrow accepted, refused (exit 1 or 2) or crashed on, and each
-accepted output that fails, and writes the same to build/mutants/score.md. The count is a score and
-not a gate, so `make test` leaves it out, but the target fails when the score cannot be computed.
+The target prints how many sources kinrow accepted, refused (exit 1 or 2), stopped by its own count
+or crashed on, and each accepted output that fails, and writes the same to build/mutants/score.md.
+No retarget is stopped by time. kinrow bounds its own passes by count: the y pass gives up after six
+rounds with an area rule or npc join still failing (KR-0804), and the x pass after three extra sites
+with a pin that still finds no track (KR-0813), both with exit 2. The score counts these apart from
+the other refusals, as stopped by its count, and lists each with its message. The count is a score
+and not a gate, so `make test` leaves it out, but the target fails when the score cannot be
+computed.
 
 Every step of `make test` ends with a line that gives its wall time and its CPU time (user and
 system, with all the processes it waited for). For a parallel step, the CPU time over two is about
