@@ -16,10 +16,11 @@ make test   # unit tests, a rebuild from source, the .mag/GDS XOR, characterisat
 ```
 
 `.ci/run` installs the Debian packages that the build uses (cmake, g++, ccache, libboost-graph-dev,
-libtomlplusplus-dev, libcli11-dev, libgtest-dev) and calls `make test`. `make bench` prints the
-retarget time of every cell, of the whole library and of every style case with its constraint
-count. `make views` copies the rebuilt LEF, target schematics, Liberty and Verilog over the
-committed ones in views/kr408/.
+libtomlplusplus-dev, libcli11-dev, libgtest-dev) and runs `make test`, which it holds to the
+specification's 60 minutes with `timeout`. A run still going then is stopped and fails with a
+message that names the limit. `make bench` prints the retarget time of every cell, of the whole
+library and of every style case with its constraint count. `make views` copies the rebuilt LEF,
+target schematics, Liberty and Verilog over the committed ones in views/kr408/.
 
 `make mutants SEED=7 COUNT=600` draws COUNT random edits of cells/kr272/kr272__inv_1.mag, each of
 one to three body lines deleted, duplicated, garbled or cut off. Every distinct source is retargeted
