@@ -177,6 +177,11 @@ of kr408 over kr272: `ratio_CELL` at 5 fF, which is the specification's row (at 
 are printed for the kit's cell, with `ratio_kit_inv_1`. A cell that misses stays in signoff/pending
 with its ratio.
 
+One corner's run of the bench, signoff's extraction of the cells included, took 34 to 52 s of CPU
+time in `signoff sim signoff/kr408.toml compare` at either corner. Its budget is 2 CPU-minutes a
+corner, and the [[bench]] sets `minutes = 8`, four times that, so that a busy 2-core machine stays
+inside signoff's time-out.
+
 tests/compare/second_simulation.py, a step of `make test`, checks the bench's kr408 inv_1 delays,
 input slew and energy at tt_025C_1v80 against a separately written ngspice deck whose waveforms
 are measured in Python, within 3%, and the three inv_1 areas against their site counts.
