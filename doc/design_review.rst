@@ -10,8 +10,9 @@ review of the changes that followed, with P5 and C2 added as their work landed. 
 signoff's abutment check on the first buffer and C-element. Rows L1, L2, N1 and N2 come from a
 third review, which measured landed work (layouts in the kit's style, the kit's own hd cells
 retargeted in a scratch folder, a clean-clone CI run with an empty HOME) and changed how npc is
-drawn. C1 came with the routed block. Where the part that a row concerns is not built yet, the
-row says so and the case stands in signoff/pending.
+drawn. C1 came with the routed block. Rows T1 and T2 come from a fourth review, which measured
+clean-clone CI runs on 8 and on 2 cores and changed the plan's time limits. Where the part that a
+row concerns is not built yet, the row says so and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -355,3 +356,31 @@ row says so and the case stands in signoff/pending.
        is checked against npc.1, npc.2, npc.4, licon.13 and the keep-out (KR-0812).
      - The latch style case ``kr272__latch_stack`` through signoff drc and abutment in ``make
        styles``; kr408__dffsnu_1 comes with its own issue and stands in signoff/pending.
+   * - T1
+     - signoff stops a bench run after 30 minutes unless the bench's ``minutes`` allows more. A
+       study of 15 CPU-minutes on a 2-core CI machine that carries several processes a core can
+       pass that and fail its row. Our own scripts also stopped runs by wall time (600 s for a
+       characterisation process, 120 s for a mutant's retarget), which a healthy run on such a
+       machine can pass.
+     - major
+     - Every [[bench]] sets ``minutes`` to at least four times its CPU budget. No run in our own
+       code is stopped by wall time. Each ngspice deck bounds its own length with a stop time and a
+       largest step on every transient (at most 10 ps in characterisation), Magic in the XOR check
+       reads an empty input once its script ends, kinrow bounds its passes by count, and the ctest
+       time limits are gone.
+     - The kr408 signoff run. Its one bench, compare, sets ``minutes = 8`` against a budget of 2
+       CPU-minutes a corner; ``signoff sim signoff/kr408.toml compare`` took 34 to 52 s of CPU
+       time a corner. Unit tests of the characteriser's deck (a largest step of 10 ps passes, 10.01
+       ps and a missing step or stop time are refused) and of its stop on a failed, killed,
+       erroring or unparsed ngspice run with no Liberty written; the mutant score's tests count
+       exit 2 with KR-0804 or KR-0813 as stopped by its count.
+   * - T2
+     - .ci/run set no limit, so a Magic LEF write that hangs while it holds build/lef.lock keeps
+       CI running past the specification's 60 minutes.
+     - major
+     - .ci/run holds ``make test`` to 60 minutes with ``timeout``, which stops make and all it
+       started, kills what ignores the TERM a minute later, and fails with a message that names
+       the limit.
+     - Every CI run, through .ci/run's ``timeout``. The same lines with a limit of 3 s stopped a
+       ``sleep 20`` (exit 124, with the message) and a command that ignores TERM (exit 137, with
+       the message), and passed on exit 3 and exit 0 unchanged.
