@@ -16,17 +16,23 @@ make test   # unit tests, a rebuild from source, the .mag/GDS XOR, characterisat
 ```
 
 `.ci/run` installs the Debian packages that the build uses (cmake, g++, ccache, libboost-graph-dev,
-libtomlplusplus-dev, libcli11-dev, libgtest-dev) and calls `make test`. `make bench` prints the
-retarget time of every cell, of the whole library and of every style case with its constraint
-count. `make views` copies the rebuilt LEF, target schematics, Liberty and Verilog over the
-committed ones in views/kr408/.
+libtomlplusplus-dev, libcli11-dev, libgtest-dev) and runs `make test`, which it holds to the
+specification's 60 minutes with `timeout`. A run still going then is stopped and fails with a
+message that names the limit. `make bench` prints the retarget time of every cell, of the whole
+library and of every style case with its constraint count. `make views` copies the rebuilt LEF,
+target schematics, Liberty and Verilog over the committed ones in views/kr408/.
 
 `make mutants SEED=7 COUNT=600` draws COUNT random edits of cells/kr272/kr272__inv_1.mag, each of
 one to three body lines deleted, duplicated, garbled or cut off. Every distinct source is retargeted
 as a cell of its own, and one signoff run judges drc and lvs on every output that kinrow accepted.
-The target prints how many sources kinrow accepted, refused (exit 1 or 2) or crashed on, and each
-accepted output that fails, and writes the same to build/mutants/score.md. The count is a score and
-not a gate, so `make test` leaves it out, but the target fails when the score cannot be computed.
+The target prints how many sources kinrow accepted, refused (exit 1 or 2), stopped by its own count
+or crashed on, and each accepted output that fails, and writes the same to build/mutants/score.md.
+No retarget is stopped by time. kinrow bounds its own passes by count: the y pass gives up after six
+rounds with an area rule or npc join still failing (KR-0804), and the x pass after three extra sites
+with a pin that still finds no track (KR-0813), both with exit 2. The score counts these apart from
+the other refusals, as stopped by its count, and lists each with its message. The count is a score
+and not a gate, so `make test` leaves it out, but the target fails when the score cannot be
+computed.
 
 Every step of `make test` ends with a line that gives its wall time and its CPU time (user and
 system, with all the processes it waited for). For a parallel step, the CPU time over two is about
@@ -167,7 +173,7 @@ is driven from a 50 ps ramp through the extracted kit inv_1, so that a larger in
 slows its own input, into 5 fF and into four copies of its row's inv_1. The arc of each cell
 (driven input, output, and the level of every other input) is in benches/compare/arcs.toml. A
 C-element's other input moves to the driven input's next level 1 ns before the driven edge, so
-that the output switches on that edge.
+that the output switches on that edge. The transient runs to 8 ns with a largest step of 1 ps.
 
 The bench prints the rise and fall delays at 50% of the supply, the input slew, the area from the
 LEF, the energy drawn from the cell's supply over one rise and one fall into 5 fF, and two ratios
@@ -175,6 +181,11 @@ of kr408 over kr272: `ratio_CELL` at 5 fF, which is the specification's row (at 
 `ratio_fo4_CELL`. A ratio is the larger of the rise and fall ratios. For inv_1 the same figures
 are printed for the kit's cell, with `ratio_kit_inv_1`. A cell that misses stays in signoff/pending
 with its ratio.
+
+One corner's run of the bench, signoff's extraction of the cells included, took 34 to 52 s of CPU
+time in `signoff sim signoff/kr408.toml compare` at either corner. Its budget is 2 CPU-minutes a
+corner, and the [[bench]] sets `minutes = 8`, four times that, so that a busy 2-core machine stays
+inside signoff's time-out.
 
 tests/compare/second_simulation.py, a step of `make test`, checks the bench's kr408 inv_1 delays,
 input slew and energy at tt_025C_1v80 against a separately written ngspice deck whose waveforms
@@ -188,9 +199,12 @@ specification's corners, read from signoff/kr408.limits.toml) into build/views/k
 Verilog models into build/views/kr408/verilog/. char/characterise.py runs one ngspice process per
 cell and corner, at most `nproc` at once, on the netlists that `signoff extract` writes, with the
 kit's combined models. Each process runs all of its cell's transients from one `.control` block
-and the script reads the waveforms that ngspice writes. char/kr408.toml lists the cells, their
-functions and their load index. The step prints its wall time and the CPU time of its ngspice
-processes for each corner.
+and the script reads the waveforms that ngspice writes. Every transient carries its stop time and
+a largest step of at most 10 ps, so the deck bounds the process's length, and the script refuses a
+plan that lacks either. No ngspice run is stopped by time, and a run that fails, prints an error or
+writes a value the script cannot read stops the step with no Liberty written. char/kr408.toml lists
+the cells, their functions and their load index. The step prints its wall time and the CPU time
+of its ngspice processes for each corner.
 
 | figure | how it is measured |
 | --- | --- |
@@ -246,11 +260,11 @@ cell. OpenSTA cuts each loop that an acknowledge wire closes at the stage's B pi
 arcs stay timed, and its worst path at both corners starts at the falling CK edge and passes the
 clock-gated stage's three-state disable arc to req_out. scripts/block_report.py reads the block's
 report, fails on a missing section or a line it cannot parse, and checks that the placed cells'
-areas (from the DEF and our LEF) over the printed utilisation give the core area. It also fails on
-a port without a delay or an unconstrained endpoint other than the supplies in OpenSTA's
-check_setup. signoff's routed check judges the block's GDS with the kit's DRC and LVS.
-`signoff run signoff/kr408.toml --early` refuses this configuration, so that item stands in
-signoff/pending, and check_setup stands in for it. doc/results.md gives the block's figures.
+areas (from the DEF and our LEF) over the printed utilisation give the core area. It also reads
+OpenSTA's check_setup and fails on a port without a delay or an unconstrained endpoint other than
+the supplies. That is our own check of the block's constraints, which no row of the specification
+asks for. What signoff judges of a library's block is its routed check, which holds the block's GDS
+to the kit's DRC and LVS. doc/results.md gives the block's figures.
 
 Simulate with views/kr408/verilog/kr408_sim.v. The per-cell models drive z while a C-element holds,
 as Liberty says, so every waiting stage of a pipeline reads x with them. block/tb_pipeline.v runs
