@@ -372,8 +372,10 @@ row concerns is not built yet, the row says so and the case stands in signoff/pe
        CPU-minutes a corner; ``signoff sim signoff/kr408.toml compare`` took 34 to 52 s of CPU
        time a corner. Unit tests of the characteriser's deck (a largest step of 10 ps passes, 10.01
        ps and a missing step or stop time are refused) and of its stop on a failed, killed,
-       erroring or unparsed ngspice run with no Liberty written; the mutant score's tests count
-       exit 2 with KR-0804 or KR-0813 as stopped by its count.
+       erroring or unparsed ngspice run with no Liberty written; unit tests
+       ``PassLimits.ExtraSitesAtTheLimitAndOneShort`` and ``PassLimits.YPassesAtTheLimitAndOneShort``
+       (kinrow at each count and one short); the mutant score's tests count exit 2 with KR-0804 or
+       KR-0813 as stopped by its count.
    * - T2
      - .ci/run set no limit, so a Magic LEF write that hangs while it holds build/lef.lock keeps
        CI running past the specification's 60 minutes.

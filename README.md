@@ -27,12 +27,10 @@ one to three body lines deleted, duplicated, garbled or cut off. Every distinct 
 as a cell of its own, and one signoff run judges drc and lvs on every output that kinrow accepted.
 The target prints how many sources kinrow accepted, refused (exit 1 or 2), stopped by its own count
 or crashed on, and each accepted output that fails, and writes the same to build/mutants/score.md.
-No retarget is stopped by time. kinrow bounds its own passes by count: the y pass gives up after six
-rounds with an area rule or npc join still failing (KR-0804), and the x pass after three extra sites
-with a pin that still finds no track (KR-0813), both with exit 2. The score counts these apart from
-the other refusals, as stopped by its count, and lists each with its message. The count is a score
-and not a gate, so `make test` leaves it out, but the target fails when the score cannot be
-computed.
+No retarget is stopped by time. A retarget that kinrow ends at one of its own pass counts (KR-0804
+or KR-0813, exit 2) is counted apart from the other refusals, as stopped by its count, and listed
+with its message. The count is a score and not a gate, so `make test` leaves it out, but the target
+fails when the score cannot be computed.
 
 Every step of `make test` ends with a line that gives its wall time and its CPU time (user and
 system, with all the processes it waited for). For a parallel step, the CPU time over two is about
@@ -183,7 +181,8 @@ are printed for the kit's cell, with `ratio_kit_inv_1`. A cell that misses stays
 with its ratio.
 
 One corner's run of the bench, signoff's extraction of the cells included, took 34 to 52 s of CPU
-time in `signoff sim signoff/kr408.toml compare` at either corner. Its budget is 2 CPU-minutes a
+time in five runs of `signoff sim signoff/kr408.toml compare` on the 8-core development machine
+(three at tt_025C_1v80, two at ss_100C_1v60). Its budget is 2 CPU-minutes a
 corner, and the [[bench]] sets `minutes = 8`, four times that, so that a busy 2-core machine stays
 inside signoff's time-out.
 
