@@ -311,7 +311,11 @@ row concerns is not built yet, the row says so and the case stands in signoff/pe
        the same scratch folder, passed drc on all but tap_2 (nwell.2a and diff/tap.10 in the kit's
        tap cell retargeted) and lvs on all but lpflow_clkbufkapwr_1 (its KAPWR port has no label
        on a drawn shape). At commit 3296b4b, before the contact-area ties, the same run failed
-       Magic's licon.2 on o221a_1 and o221a_2 as well.
+       Magic's licon.2 on o221a_1 and o221a_2 as well. At commit 5465b50, which holds apart only
+       the pair whose bridge reaches the fault, the same probe retargets 244: the three latches
+       with reset hold one pair apart in a second y pass, ``signoff run --only drc,lvs`` passes on
+       them and on dlrbn_2, dlxbn_2 and dlxtn_2 (whose held pairs changed), and the other 238
+       wrote the same GDS as before.
    * - L2
      - In a clean-clone CI run with an empty HOME the dropped-spacing fault's build missed ccache
        on all 40 objects (304 s at -j1). A copy built with LANG set missed every entry made with
@@ -351,11 +355,14 @@ row concerns is not built yet, the row says so and the case stands in signoff/pe
        npc.2 from it. Bumps under npc.2 apart along both axes are joined, as Magic's bridge joins
        them, and the rest keep npc.2 along one axis. The npc is bridged and closed over gaps
        under 0.27 um and written as MASKHINTS_NPC. Where the joined npc of two cuts (Magic's
-       bridge or the cell's own join) breaks an npc rule, the y pass runs again with the pair held
-       apart along y, and lets the pairs go if it cannot. The finished cell's npc, with Magic's,
+       bridge or the cell's own join) breaks an npc rule, the y pass runs again with the pair whose
+       bridge reaches the fault held apart along y, and lets the pairs go if it cannot. The finished cell's npc, with Magic's,
        is checked against npc.1, npc.2, npc.4, licon.13 and the keep-out (KR-0812).
-     - The latch style case ``kr272__latch_stack`` through signoff drc and abutment in ``make
-       styles``; kr408__dffsnu_1 comes with its own issue and stands in signoff/pending.
+     - The latch style cases ``kr272__latch_stack`` and ``kr272__latch_reset`` (a pair held apart
+       in a second y pass) through signoff drc, lvs, original and abutment in ``make styles``;
+       unit tests ``NpcJoins.OnlyThePairWhoseBridgeReachesTheFaultIsNamed`` and
+       ``PassLimits.TheLatchWithResetHoldsOnePairApartInItsSecondYPass``; kr408__dffsnu_1 comes
+       with its own issue and stands in signoff/pending.
    * - T1
      - signoff stops a bench run after 30 minutes unless the bench's ``minutes`` allows more. A
        study of 15 CPU-minutes on a 2-core CI machine that carries several processes a core can

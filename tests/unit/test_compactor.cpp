@@ -166,6 +166,27 @@ TEST(PassLimits, YPassesAtTheLimitAndOneShort) {
   }
 }
 
+// The latch with reset of the style cases: on kr408 D's poly cut rises with its gate, and the npc
+// that joins it to CLK_B's cut dips to 0.051 um from D's gate. One pair is held apart in a second y
+// pass, which a limit of two passes allows and a limit of one stops at KR-0804. The finished npc
+// passes the cell's own check.
+TEST(PassLimits, TheLatchWithResetHoldsOnePairApartInItsSecondYPass) {
+  Rows rows;
+  const std::string name = kRoot + "/tests/cases/styles/kr272__latch_reset";
+  const Subckt target = sizeSubckt(readSpice(name + ".spice").at(0), "kr408__latch_reset", rows.from, rows.to, {}).subckt;
+  const Cell source = readMag(name + ".mag");
+  RetargetResult result = retargetCell(source, rows.from, rows.to, target, sky130Rules(), {3, 2});
+  EXPECT_EQ(result.yPasses, 2);
+  EXPECT_EQ(result.cutsHeldApart, 1u);
+  EXPECT_TRUE(npcFaults(result.cell, rows.to).empty());
+  try {
+    retargetCell(source, rows.from, rows.to, target, sky130Rules(), {3, 1});
+    FAIL() << "a second y pass ran past a limit of one";
+  } catch (const Error &error) {
+    EXPECT_EQ(error.id(), 804);
+  }
+}
+
 // NETS
 TEST(Nets, AMergeIsReported) {
   Cell before;

@@ -21,3 +21,4 @@ draw/kr272__NAME.tcl`).
 | kr272__latch_stack | Q follows D while CLK is high and holds while it is low | clocked-inverter latch behind a two-inverter clock buffer (CLK to CLK_N to CLK_B), 14 devices; poly cuts at three heights (y 0.845, 1.185 and 1.525 um), so that CLK_B runs low under the D pad and CLK_N high over it; the second clock inverter's gate is a poly bar under the CLK_B strap; CLK_N's field poly steps down under MN from the input stage's pMOS gate to the feedback stage's nMOS gate, and CLK_B's li1 crosses the step; MN's li1 runs over both feedback clock gates and rises through the uncontacted series nodes |
 | kr272__mux2_low | X = S ? A1 : A0 | two tri-state branches into M with their select devices next to M, an S inverter, and an output inverter of its own wider diffusion, 12 devices; the X strap fills the output drain, so M's gate bends back over the drain into the gap and is cut there beside the n-diffusion at y 0.615 um, inside the nMOS band; S_N's field poly rises under M from the A0 branch's nMOS gate to the A1 branch's pMOS gate, and S's li1 crosses it on the way down to the A1 branch's nMOS gate |
 | kr272__and2_low | X = A & B | a NOR2 of the two inputs' inverters, 8 devices on three diffusions; B_N's NOR gate turns right between the rows over the NOR's VGND source and comes down into the gap before B's inverter, where it is cut low beside the n-diffusion (y 0.365 to 0.535 um, 0.19 um from the diffusion on both sides), so the npc grown around the cut ends 0.34 um below the strip; the cut's li1 runs straight into the B_N drain strap; X steps from the NOR's nMOS middle over the uncontacted series node to its pMOS drain |
+| kr272__latch_reset | Q follows D while GATE is high and holds while it is low; RESET_B low forces Q low | clocked-inverter latch behind a two-inverter clock buffer, 16 devices; both pull-down stacks stand on one RESET_B nMOS through a shared FOOT node, and a RESET_B pMOS pulls MEM high; D's cut sits 0.19 um above D's 0.45 um diffusion at y 0.875 um, and CLK_B's cut, 0.405 um to its right, sits 0.19 um above the 0.36 um diffusion past the jog at y 0.785 um, so their npc is bridged side by side; RESET_B's cut is bent left of its gate at y 0.895 um, with the FOOT contact between its gate and D's; on kr408 D's cut rises with its wider gate, and unless the pair is held apart the bridge dips to 0.051 um from D's gate (npc.4); FOOT and RESET_B cross MEM in met1 |
