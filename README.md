@@ -236,6 +236,16 @@ a step of `make test`, compares the inv_1 delays and energies, the ce2_1 enable 
 disable delay and the three-state capacitance at one table point with separately written ngspice
 decks.
 
+A C-element in a pipeline can wait in a side state for any length of time, and the charge on the
+inner nodes of its stacks then drifts to the level of that standing state. The standing bench
+(benches/standing/, a [[bench]] of signoff/kr408.toml) re-simulates enable and disable points of
+the committed Liberty at both corners, each in a transient whose operating point at t = 0 is the
+side state. An enabled output is held there at the rail it leaves by a switch that opens 20 ps
+before the input moves, and a disabled one is held at half the supply. Its row,
+`standing_state_arcs`, takes the worst table error over what the specification allows (5% of the
+simulated delay or 2 ps, the larger), which must be at most 1. The points are listed in
+benches/standing/points.toml.
+
 ## Routed block
 
 `make block` places and routes every kr408 row cell in one OpenROAD block, in build/block, in a few
