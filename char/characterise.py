@@ -320,6 +320,33 @@ def schedule(cell, events, slew, settle, vdd, pull_enabled=True):
     return plan
 
 
+def standing_schedule(cell, event, slew, settle, vdd):
+    """One edge of an enable or disable arc from the standing state of its side state.
+
+    The inputs start at the side state and the pull holds the output, so the transient's operating point at
+    t = 0 is where the inner nodes drift while the cell waits there, which no input sequence reaches in time.
+    """
+    before, after = cell.levels(event.before), cell.levels(event.after)
+    plan = Schedule()
+    plan.sources = {pin: [(0.0, vdd * before[pin])] for pin in cell.inputs}
+    if event.kind == "three_state_enable":
+        plan.pull_level = [(0.0, vdd * (1 - event.out_after))]
+        plan.pull = [(0.0, 1.0), (LEAD, 1.0), (LEAD + SET_RAMP, 0.0)]
+        now = LEAD + SET_RAMP + PULL_GAP
+    elif event.kind == "three_state_disable":
+        plan.pull, plan.pull_level = [(0.0, 1.0)], [(0.0, vdd / 2)]
+        now = LEAD
+    else:
+        raise CharError(f"{cell.name}: {event.pin} {event.kind} has no standing start")
+    ramp = slew * RAMP_PER_SLEW
+    for pin in cell.inputs:
+        if after[pin] != before[pin]:
+            plan.sources[pin] += [(now, vdd * before[pin]), (now + ramp, vdd * after[pin])]
+    plan.windows.append(Window(event, now, ramp, now + ramp + settle, event.kind == "three_state_enable"))
+    plan.stop = now + ramp + settle
+    return plan
+
+
 def pwl(points):
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
 
@@ -340,6 +367,8 @@ class Run:
     schedule: Schedule
     hold: str                      # "events", "mid" or "sweep"
     step: float = None             # largest time step
+    index: tuple = ()              # slew and load of a grid run, slew of a disable run
+    standing: bool = False         # started from the side state's operating point
 
 
 def positive(value):
@@ -558,26 +587,38 @@ def settle_time(entry, load):
 
 
 def plans(cell, entry, slews, loads, vdd):
-    """Every transient of a cell: the 5 x 5 grid, one for pin capacitance, and the disable runs."""
+    """Every transient of a cell: the 5 x 5 grid, one for pin capacitance, and the disable runs.
+
+    Each enable and disable edge also runs alone from the standing state of its side state.
+    """
     events = cell.events()
     arcs = [event for event in events if event.kind in ("combinational", "three_state_enable")]
+    enables = [event for event in events if event.kind == "three_state_enable"]
     disables = [event for event in events if event.kind == "three_state_disable"]
     if cell.function and not arcs:
         raise CharError(f"{cell.name}: no input change moves the output")
     runs = []
 
-    def add(name, load, slew, plan, hold):
-        runs.append(Run(name, load, slew, plan, hold, step=min(max(slew / 20, 1e-12), LARGEST_STEP)))
+    def add(name, load, slew, plan, hold, index=(), standing=False):
+        runs.append(Run(name, load, slew, plan, hold, step=min(max(slew / 20, 1e-12), LARGEST_STEP), index=index,
+                        standing=standing))
 
     for (i, slew), (j, load) in itertools.product(enumerate(slews), enumerate(loads)):
-        add(f"grid_{i}_{j}", load, slew, schedule(cell, arcs, slew, settle_time(entry, load), vdd), "events")
+        settle = settle_time(entry, load)
+        add(f"grid_{i}_{j}", load, slew, schedule(cell, arcs, slew, settle, vdd), "events", (i, j))
+        for number, event in enumerate(enables):
+            add(f"grid_{i}_{j}_standing_{number}", load, slew, standing_schedule(cell, event, slew, settle, vdd),
+                "events", (i, j), True)
     if cell.function:
         add("capacitance", loads[0], slews[0], schedule(cell, events, slews[0], settle_time(entry, loads[0]), vdd),
             "events")
     for i, slew in enumerate(slews if disables else []):
         plan = schedule(cell, disables, slew, settle_time(entry, 0), vdd, pull_enabled=False)
         plan.pull, plan.pull_level = [(0.0, 1.0)], [(0.0, vdd / 2)]
-        add(f"disable_{i}", 0.0, slew, plan, "mid")
+        add(f"disable_{i}", 0.0, slew, plan, "mid", (i,))
+        for number, event in enumerate(disables):
+            add(f"disable_{i}_standing_{number}", 0.0, slew,
+                standing_schedule(cell, event, slew, settle_time(entry, 0), vdd), "mid", (i,), True)
     if cell.three_state:
         add("off", 0.0, slews[0], off_schedule(cell, vdd), "sweep")
     return runs
@@ -639,16 +680,16 @@ def measure(cell, entry, corner, slews, loads, folder, pdk_root):
     waves = {run.name: read_waves(folder / f"{run.name}.dat") for run in runs}
 
     # DELAY, SLEW AND ENERGY ON THE GRID
-    standing = {tuple(sorted(state.items())): watts for state, watts in result["leakage"]}
+    # An edge measured from both starts is two candidates of its arc, and the tables keep the slower.
+    static = {tuple(sorted(state.items())): watts for state, watts in result["leakage"]}
     grid = {}
     for run in runs:
         if run.name.startswith("grid_"):
-            i, j = map(int, run.name.split("_")[1:])
             for window in run.schedule.windows:
                 into, delay, slew, energy = edge_figures(waves[run.name], window, vdd, window.event.pin)
-                energy -= standing[tuple(sorted(window.event.after.items()))] * (window.end - window.start)
-                key = id(window.event)
-                grid.setdefault(key, (window.event, {}))[1][i, j] = (delay, slew, energy)
+                energy -= static[tuple(sorted(window.event.after.items()))] * (window.end - window.start)
+                key = (id(window.event), run.standing)
+                grid.setdefault(key, (window.event, {}))[1][run.index] = (delay, slew, energy)
     arcs = {}
     for event, table in grid.values():
         arcs.setdefault((event.pin, event.kind, event.out_edge), []).append((event, table))
@@ -658,10 +699,11 @@ def measure(cell, entry, corner, slews, loads, folder, pdk_root):
     disables = {}
     for run in runs:
         if run.name.startswith("disable_"):
-            i = int(run.name.split("_")[1])
+            i, = run.index
             for window in run.schedule.windows:
                 event = window.event
-                disables.setdefault((event.pin, event.out_edge), {}).setdefault(id(event), (event, {}))[1][i] = \
+                found = disables.setdefault((event.pin, event.out_edge), {})
+                found.setdefault((id(event), run.standing), (event, {}))[1][i] = \
                     disable_delay(waves[run.name], window, vdd)
     result["disables"] = disables
 

@@ -393,3 +393,9 @@ row concerns is not built yet, the row says so and the case stands in signoff/pe
      - Every CI run, through .ci/run's ``timeout``. The same lines with a limit of 3 s stopped a
        ``sleep 20`` (exit 124, with the message) and a command that ignores TERM (exit 137, with
        the message), and passed on exit 3 and exit 0 unchanged.
+   * - A1
+     - cgce2_1 A rise, ss_100C_1v60, 1.5 ns, 0.5 fF: 116.5 ps from the standing side state
+       (signoff sim, 6e3a73c), table 94.9 ps.
+     - major
+     - Enable and disable edges also start there, and tables keep the slower.
+     - Row standing_state_arcs.

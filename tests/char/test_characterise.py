@@ -2,6 +2,7 @@ import contextlib
 import io
 import itertools
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -284,6 +285,142 @@ class Disables(unittest.TestCase):
     def test_no_held_current(self):
         with self.assertRaisesRegex(CharError, "no held current"):
             self.delay([(0, 0), (3e-9, 0)])
+
+
+# STANDING STARTS
+class StandingSchedules(unittest.TestCase):
+    def setUp(self):
+        self.cell = characterise.Cell("kr408__ce2_1", {"output": "Y", "function": "!A", "three_state": "A^B"},
+                                      CE2_PORTS)
+
+    def event(self, pin, edge, before):
+        return next(event for event in self.cell.events()
+                    if event.pin == pin and event.edge == edge and event.before == before)
+
+    def test_enable_held_at_the_rail_it_leaves(self):
+        event = self.event("A", 1, {"A": 0, "B": 1})
+        plan = characterise.standing_schedule(self.cell, event, 50e-12, 1e-9, VDD)
+        window, = plan.windows
+        self.assertEqual(plan.sources["A"][0], (0.0, 0.0))
+        self.assertEqual(plan.sources["B"], [(0.0, VDD)])
+        self.assertEqual(plan.pull_level, [(0.0, VDD)])
+        self.assertEqual(plan.pull[0], (0.0, 1.0))
+        self.assertEqual(plan.pull[-1][1], 0.0)
+        self.assertAlmostEqual(window.start - plan.pull[-1][0], characterise.PULL_GAP)
+        self.assertTrue(np.allclose(ramp([window.start, window.start + window.ramp], plan.sources["A"]), [0.0, VDD]))
+        self.assertAlmostEqual(window.ramp, 50e-12 / 0.6)
+        self.assertAlmostEqual(plan.stop, window.end)
+        self.assertAlmostEqual(window.end, window.start + window.ramp + 1e-9)
+
+    def test_rising_output_held_low(self):
+        event = self.event("B", 0, {"A": 0, "B": 1})
+        plan = characterise.standing_schedule(self.cell, event, 50e-12, 1e-9, VDD)
+        self.assertEqual(plan.pull_level, [(0.0, 0.0)])
+        self.assertEqual(plan.sources["A"], [(0.0, 0.0)])
+
+    def test_disable_held_at_mid_rail(self):
+        event = self.event("B", 1, {"A": 0, "B": 0})
+        plan = characterise.standing_schedule(self.cell, event, 50e-12, 1e-9, VDD)
+        window, = plan.windows
+        self.assertEqual((plan.pull, plan.pull_level), ([(0.0, 1.0)], [(0.0, VDD / 2)]))
+        self.assertEqual(plan.sources["A"], [(0.0, 0.0)])
+        self.assertEqual(plan.sources["B"][0], (0.0, 0.0))
+        self.assertGreater(window.start, 0.0)
+
+    def test_combinational_edge_has_no_standing_start(self):
+        cell = characterise.Cell("kr408__inv_1", {"output": "Y", "function": "!A"},
+                                 ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+        with self.assertRaisesRegex(CharError, "has no standing start"):
+            characterise.standing_schedule(cell, cell.events()[0], 50e-12, 1e-9, VDD)
+
+    def test_every_enable_and_disable_runs_from_both_starts(self):
+        slews, loads = [10e-12, 50e-12], [1e-15, 5e-15]
+        runs = characterise.plans(self.cell, {}, slews, loads, VDD)
+        grid = [run for run in runs if run.name.startswith("grid_")]
+        disables = [run for run in runs if run.name.startswith("disable_")]
+        self.assertEqual(len(grid), 4 * (1 + 4))
+        self.assertEqual(len(disables), 2 * (1 + 4))
+        for i, j in itertools.product(range(2), range(2)):
+            standing = [run.schedule.windows[0].event for run in grid if run.standing and run.index == (i, j)]
+            self.assertEqual(sorted((event.pin, event.edge) for event in standing),
+                             [("A", 0), ("A", 1), ("B", 0), ("B", 1)])
+            self.assertTrue(all(event.kind == "three_state_enable" for event in standing))
+        for i in range(2):
+            standing = [run.schedule.windows[0].event for run in disables if run.standing and run.index == (i,)]
+            self.assertEqual(len(standing), 4)
+            self.assertTrue(all(event.kind == "three_state_disable" for event in standing))
+
+    def test_combinational_cell_has_one_start(self):
+        cell = characterise.Cell("kr408__inv_1", {"output": "Y", "function": "!A"},
+                                 ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
+        runs = characterise.plans(cell, {}, [10e-12], [1e-15], VDD)
+        self.assertEqual([run.name for run in runs], ["grid_0_0", "capacitance"])
+
+
+class SlowerStart(unittest.TestCase):
+    """measure() on made-up waves in which each edge takes the delay of its start."""
+
+    slews, loads = [10e-12, 50e-12], [1e-15, 5e-15]
+    corner = {"name": "tt_025C_1v80", "process": "tt", "vdd": VDD, "temp": 25}
+
+    def setUp(self):
+        self.cell = characterise.Cell("kr408__ce2_1", {"output": "Y", "function": "!A", "three_state": "A^B"},
+                                      CE2_PORTS)
+        self.runs = characterise.plans(self.cell, {}, self.slews, self.loads, VDD)
+
+    def waves(self, run, delays):
+        plan = run.schedule
+        time = np.arange(0.0, plan.stop + 0.5e-12, 1e-12)
+        waves = {"time": time, "i(vvpwr)": np.zeros_like(time), "i(vvpb)": np.zeros_like(time)}
+        for pin in self.cell.inputs:
+            waves[f"v(in_{pin.lower()})"] = ramp(time, plan.sources[pin])
+            waves[f"i(v{pin.lower()})"] = np.zeros_like(time)
+        output, held = [(0.0, 0.0)], [(0.0, 0.0)]
+        for window in plan.windows:
+            event = window.event
+            middle = window.start + window.ramp / 2 + delays[run.standing]
+            if event.kind == "three_state_disable":
+                held += [(window.start - 20e-12, 1e-4), (middle - 5e-12, 1e-4), (middle + 5e-12, 0.0),
+                         (window.end, 0.0)]
+            elif event.kind == "three_state_enable":
+                left, right = VDD * (1 - event.out_after), VDD * event.out_after
+                output += [(window.start, left), (middle - 10e-12, left), (middle + 10e-12, right),
+                           (window.end, right)]
+        waves["v(out)"] = ramp(time, output)
+        waves["i(vpull)"] = ramp(time, held)
+        return waves
+
+    def measured(self, delays):
+        waves = {run.name: self.waves(run, delays) for run in self.runs}
+        leak = "\n".join(f"leak{number} = 1e-12" for number in range(4))
+        with mock.patch.object(characterise, "plans", return_value=self.runs), \
+                mock.patch.object(characterise, "deck_text", return_value="deck\n"), \
+                mock.patch.object(characterise, "run_ngspice", return_value=(leak, 0.0)), \
+                mock.patch.object(characterise, "read_waves", side_effect=lambda path: waves[path.stem]):
+            return characterise.measure(self.cell, {"netlist": "none.spice"}, self.corner, self.slews, self.loads,
+                                        Path("work"), "pdk")
+
+    def check(self, delays):
+        slower = max(delays.values())
+        result = self.measured(delays)
+        for choices in result["arcs"].values():
+            self.assertEqual(sorted(id(event) for event, _ in choices)[::2],
+                             sorted(id(event) for event, _ in choices)[1::2])
+            delay, _, _ = characterise.chosen_tables(choices, self.slews, self.loads, VDD, True)
+            self.assertTrue(np.allclose(delay, slower * 1e9, atol=1e-6), delay)
+        lines = characterise.disable_lines(self.cell, result["disables"], [slew * 1e9 for slew in self.slews])
+        values = [line for line in lines if "values(" in line and "," in line]
+        self.assertEqual(len(values), 4)
+        for line in values:
+            found = [float(item) for item in re.search(r'values\("(.*)"\)', line).group(1).split(",")]
+            # The held current falls to a tenth 4 ps past the middle of its 10 ps fall.
+            self.assertTrue(np.allclose(found, (slower + 4e-12) * 1e9, atol=1e-6), line)
+
+    def test_standing_start_slower(self):
+        self.check({False: 30e-12, True: 50e-12})
+
+    def test_sequence_start_slower(self):
+        self.check({False: 50e-12, True: 30e-12})
 
 
 # SIDE STATES

@@ -209,7 +209,7 @@ of its ngspice processes for each corner.
 | --- | --- |
 | input drive | a linear ramp from an ideal source; the slew index is its 20% to 80% time |
 | delay, slew | input 50% to output 50%; output 20% to 80%; 5 x 5 tables of slew (10 ps to 1.5 ns) by load |
-| side state | every state of the other inputs that makes the edge; the slowest one per table entry |
+| side state | every state of the other inputs that makes the edge, and for enable and disable arcs both starts below; the slowest per table entry |
 | internal energy | supply energy from the start of the input ramp until the output has settled, less leakage over that time, and less C V^2 of the load on a rising output |
 | pin capacitance | charge into the pin from the start of its ramp until the output has settled, over the supply, averaged over every state and edge at the lightest load and sharpest slew |
 | leakage | DC power from every source, inputs included, for each input state; the cell's figure is the mean |
@@ -218,13 +218,21 @@ of its ngspice processes for each corner.
 
 The C-elements are three-state in Liberty, as the plan asks. ce2_1 has function `!A` with
 three_state `A^B`, and cgce2_1 has three_state `!CK | CKN | (A^B)`. An output that is enabled
-starts at the rail it leaves. The cell first drives it there and is then brought to the edge's side
-state one input at a time, so that its inner nodes hold what a Muller cycle leaves, and a switch
-then pulls the output back to the rail and opens 20 ps before the input moves. In a free cycle the
-other input's edge kicks the held output past the rail, and the energy of that overshoot is not in
-the tables. CK and CKN switch together and are declared a legal pair in signoff/kr408.toml,
-so the CKN arcs carry the CK tables. A disable arc has no output slew, and its delay depends only
-on the input slew. Energy of inputs that move without moving the output is not characterised.
+starts at the rail it leaves, held there by a switch that opens 20 ps before the input moves, and a
+disabled output is held at half the supply. Every enable and disable edge is measured from two
+starts, and each table entry keeps the slower, with the output slew and energy of the same run.
+
+- From the input sequence. The cell first drives the output to the rail and is then brought to the
+  edge's side state one input at a time, so that its inner nodes hold what a Muller cycle leaves.
+- From the standing state. The edge runs in a transient of its own whose operating point at t = 0
+  is the side state with the output held, so that the inner nodes of the stacks start at the level
+  that they drift to while the cell waits there.
+
+In a free cycle the other input's edge kicks the held output past the rail, and the energy of that
+overshoot is not in the tables. CK and CKN switch together and are declared a legal pair in
+signoff/kr408.toml, so the CKN arcs carry the CK tables. A disable arc has no output slew, and its
+delay depends only on the input slew. Energy of inputs that move without moving the output is not
+characterised.
 
 char/verilog.py writes one model per cell (views/kr408/verilog/CELL.v), whose logic is Liberty's
 function and three_state and whose specify delays are entries of the typical corner's tables, and
@@ -236,15 +244,12 @@ a step of `make test`, compares the inv_1 delays and energies, the ce2_1 enable 
 disable delay and the three-state capacitance at one table point with separately written ngspice
 decks.
 
-A C-element in a pipeline can wait in a side state for any length of time, and the charge on the
-inner nodes of its stacks then drifts to the level of that standing state. The standing bench
-(benches/standing/, a [[bench]] of signoff/kr408.toml) re-simulates enable and disable points of
-the committed Liberty at both corners, each in a transient whose operating point at t = 0 is the
-side state. An enabled output is held there at the rail it leaves by a switch that opens 20 ps
-before the input moves, and a disabled one is held at half the supply. Its row,
-`standing_state_arcs`, takes the worst table error over what the specification allows (5% of the
-simulated delay or 2 ps, the larger), which must be at most 1. The points are listed in
-benches/standing/points.toml.
+The standing bench (benches/standing/, a [[bench]] of signoff/kr408.toml) re-simulates enable and
+disable points of the committed Liberty at both corners from the standing state alone, with the
+output held as above. Its row, `standing_state_arcs`, takes the worst table error over what the
+specification allows (5% of the simulated delay or 2 ps, the larger), which must be at most 1. Its
+points (benches/standing/points.toml) are ones at which the standing state is the slower start or
+both starts agree, because elsewhere the table keeps the figure of the input sequence.
 
 ## Routed block
 
