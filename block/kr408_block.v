@@ -2,11 +2,16 @@
 //
 // ce2_1 is an inverting C-element (Y = !A when A = B, else held). Forward wires run straight from one
 // stage to the next and each acknowledge wire carries one inverter, so stage i holds the Muller
-// pipeline's state c(i) at alternating polarity: y0 = c(0), y1 = !c(1), y2 = c(2) and so on. Every
-// transition of req_in is a token; it leaves as a transition of req_out. The fifth stage is the
-// clock-gated C-element, which passes a token only while CK is high. The block has no reset, and its
-// C-elements power up unknown. The testbench (block/tb_pipeline.v) forces the acknowledge nets in
-// place of a reset network.
+// pipeline's state c(i) at alternating polarity: y0 = c(0), y1 = !c(1), y2 = c(2) and so on. That
+// holds on the simulation view only, because on the extracted cells at tt_025C_1v80 stage0's rising
+// output is cut off by its own acknowledge before the rail, stays between the rails with no keeper,
+// and the pipeline sends tokens that it was never given. Every transition of req_in is a token; it
+// leaves as a transition of req_out. The fifth stage is the clock-gated C-element, which passes a
+// token only while CK is high. A data edge that reaches A or B too close to CK falling can leave Y
+// between the rails, and the Liberty holds no constraint between the data pins and CK, so STA does
+// not check it. The block has no reset. Its C-elements can power up between the rails, where the
+// next stage draws static current, and stay there while their inputs differ. The testbench
+// (block/tb_pipeline.v) forces the acknowledge nets in place of a reset network.
 module kr408_block (
     input  wire req_in,
     output wire ack_out,

@@ -138,7 +138,10 @@ row concerns is not built yet, the row says so and the case stands in signoff/pe
        netlist in the unit tests and on OpenROAD's routed netlist in ``make block``: ten tokens
        arrive in order, and no stage output or port reads x or z after the reset. The unit test
        also applies tests/faults/block_lost_token.patch, which ties one stage's acknowledge input
-       to its forward input, and the bench reports the token that did not arrive.
+       to its forward input, and the bench reports the token that did not arrive. All of these
+       are runs on the simulation view. On the extracted cells the block fails at tt_025C_1v80,
+       because stage0's rising output is cut off by its own acknowledge before the rail and stays
+       between the rails, and the pipeline then sends tokens that it was never given.
    * - P1
      - A source drawn in the kit's style (pMOS fingers on one full-band diffusion, contacts in
        columns, straight field poly, or a diffusion narrower at the gate than at its contacts) exits

@@ -228,11 +228,11 @@ starts, and each table entry keeps the slower, with the output slew and energy o
   is the side state with the output held, so that the inner nodes of the stacks start at the level
   that they drift to while the cell waits there.
 
-In a free cycle the other input's edge kicks the held output past the rail, and the energy of that
-overshoot is not in the tables. CK and CKN switch together and are declared a legal pair in
-signoff/kr408.toml, so the CKN arcs carry the CK tables. A disable arc has no output slew, and its
-delay depends only on the input slew. Energy of inputs that move without moving the output is not
-characterised.
+In a free cycle the other input's edge kicks the held output past the rail, and neither the energy
+of that overshoot nor the later output edge that it causes is in the tables. CK and CKN switch
+together and are declared a legal pair in signoff/kr408.toml, so the CKN arcs carry the CK tables.
+A disable arc has no output slew, and its delay depends only on the input slew. Energy of inputs
+that move without moving the output is not characterised.
 
 char/verilog.py writes one model per cell (views/kr408/verilog/CELL.v), whose logic is Liberty's
 function and three_state and whose specify delays are entries of the typical corner's tables, and
@@ -257,9 +257,14 @@ both starts agree, because elsewhere the table keeps the figure of the input seq
 seconds; `make test` runs it after characterisation, with the rebuilt Liberty, and prints its time.
 block/kr408_block.v is a two-phase Muller pipeline: four ce2_1 stages and one cgce2_1 stage, forward
 wires straight from stage to stage and one inv_1 on each acknowledge wire, so the stages hold the
-pipeline's state at alternating polarity. CK enables the last stage through buf_2 and inv_1, inv_4
-drives ack_out and buf_2 drives req_out. Each transition of req_in is a token; the producer may send
-the next one when ack_out equals req_in, and the consumer acknowledges by setting ack_in to the
+pipeline's state at alternating polarity. That holds on the simulation view only. On the extracted
+cells the block fails at tt_025C_1v80: stage0's rising output is cut off by its own acknowledge
+before it reaches the rail, stays between the rails because the C-elements have no keeper, and the
+pipeline then sends tokens that it was never given. CK enables the last stage through buf_2 and
+inv_1, inv_4 drives ack_out and buf_2 drives req_out. A data edge that reaches A or B too close to
+CK falling can leave Y between the rails, and the Liberty holds no constraint between the data pins
+and CK, so STA does not check it. Each transition of req_in is a token; the producer may send the
+next one when ack_out equals req_in, and the consumer acknowledges by setting ack_in to the
 opposite of req_out.
 
 block/flow.tcl floorplans five rows of kr408site with the kit's routing tracks, places kr408__tap_1
@@ -280,12 +285,15 @@ the supplies. That is our own check of the block's constraints, which no row of 
 asks for. What signoff judges of a library's block is its routed check, which holds the block's GDS
 to the kit's DRC and LVS. doc/results.md gives the block's figures.
 
-Simulate with views/kr408/verilog/kr408_sim.v. The per-cell models drive z while a C-element holds,
-as Liberty says, so every waiting stage of a pipeline reads x with them. block/tb_pipeline.v runs
-the pipeline on the simulation view (`scripts/block_sim.sh NETLIST`), on the source netlist in the
-unit tests and on the routed netlist in `make block`. The cells have no reset: the bench forces
-the five acknowledge wires for a few ns to the levels of an empty pipeline and then releases them,
-as a stand-in for a reset that the block does not have.
+Simulate with views/kr408/verilog/kr408_sim.v. It keeps a held level at the rail for ever. A cell
+keeps it only until leakage moves it, and a transition that an input change cuts short stays
+between the rails. The per-cell models drive z while a C-element holds, as Liberty says, so every
+waiting stage of a pipeline reads x with them. block/tb_pipeline.v runs the pipeline on the
+simulation view (`scripts/block_sim.sh NETLIST`), on the source netlist in the unit tests and on
+the routed netlist in `make block`. The block has no reset. Its C-elements can power up between
+the rails, where the next stage draws static current, and stay there while their inputs differ.
+The bench forces the five acknowledge wires for a few ns to the levels of an empty pipeline and
+then releases them, as a stand-in for a reset that the block does not have.
 
 ## Folders
 
