@@ -224,6 +224,8 @@ starts, and each table entry keeps the slower, with the output slew and energy o
 
 - From the input sequence. The cell first drives the output to the rail and is then brought to the
   edge's side state one input at a time, so that its inner nodes hold what a Muller cycle leaves.
+  The last input reaches the side state about 1.5 ns plus 40 ns per pF of load before the edge. A
+  CK edge that follows a data change more closely can be slower than the CK tables.
 - From the standing state. The edge runs in a transient of its own whose operating point at t = 0
   is the side state with the output held, so that the inner nodes of the stacks start at the level
   that they drift to while the cell waits there.
