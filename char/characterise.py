@@ -17,6 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
+import spice
+from spice import SPICEINIT, SpiceError, ngspice_failure, read_measures
+
 SUPPLIES = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
 SLEW_LOW, SLEW_HIGH, DELAY_AT = 0.2, 0.8, 0.5
 RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
@@ -437,7 +440,7 @@ def run_ngspice(deck, folder):
     # Waves of an earlier run must not stand in for a transient that wrote nothing.
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "char.sp").write_text(deck)
     with open(folder / "char.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "char.sp"], cwd=folder, stdout=log,
@@ -446,17 +449,9 @@ def run_ngspice(deck, folder):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "char.log").read_text()
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                        r"can't find|not found|unknown|undefined", line, re.I)]
-    if process.returncode != 0 or bad:
-        if bad:
-            reason = bad[0].strip()
-        elif process.returncode < 0:
-            reason = f"signal {-process.returncode}"
-        else:
-            reason = f"exit {process.returncode}"
-        raise CharError(f"ngspice failed ({reason}); see {folder / 'char.log'}")
+    failure = ngspice_failure(text, process.returncode)
+    if failure:
+        raise CharError(f"ngspice failed ({failure}); see {folder / 'char.log'}")
     return text, usage.ru_utime + usage.ru_stime
 
 
@@ -482,21 +477,6 @@ def read_waves(path):
     if not np.isfinite(data).all():
         raise CharError(f"{path} holds a value that is not finite")
     return {name: data[:, column] for column, name in enumerate(names)}
-
-
-def read_values(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", line, re.I)
-        if match and match.group(1).lower() in names:
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise CharError(f"unparsed value: {line.strip()}") from None
-    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise CharError(f"ngspice printed no value for {' '.join(missing)}")
-    return found
 
 
 # WAVES
@@ -675,7 +655,7 @@ def measure(cell, entry, corner, slews, loads, folder, pdk_root):
     states = cell.states()
     netlist = Path(entry["netlist"]).resolve()
     text, cpu = run_ngspice(deck_text(cell, netlist, corner, runs, pdk_root, states), folder)
-    leak = read_values(text, [f"leak{number}" for number in range(len(states))])
+    leak = read_measures(text, [f"leak{number}" for number in range(len(states))])
     result = {"cpu": cpu, "leakage": [(state, leak[f"leak{number}"]) for number, state in enumerate(states)]}
     waves = {run.name: read_waves(folder / f"{run.name}.dat") for run in runs}
 
@@ -936,17 +916,10 @@ def lef_area(path, cell):
 def subckt_ports(path, cell):
     if not path.is_file():
         raise CharError(f"no netlist {path}")
-    lines = path.read_text().splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            ports = fields[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise CharError(f"no .subckt {cell} in {path}")
+    try:
+        return spice.subckt_ports(path.read_text(), cell, path)
+    except SpiceError as error:
+        raise CharError(str(error)) from None
 
 
 def ports_of(entry, name):
@@ -999,7 +972,7 @@ def characterise(config, corner, slews, work, pdk_root, pool, chosen):
     for name, future in futures.items():
         try:
             results[name] = future.result()
-        except CharError as error:
+        except (CharError, SpiceError) as error:
             raise CharError(f"{name} at {corner['name']}: {error}") from None
     cells = []
     for name in names:

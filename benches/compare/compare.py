@@ -2,13 +2,15 @@
 """Delay of each kr408 cell against its kr272 source and the kit's cells, on extracted netlists."""
 
 import argparse
-import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent / "char"))
+
+from spice import SpiceError, read_measures, run_ngspice, subckt_ports  # noqa: E402
 
 KIT = "sky130_fd_sc_hd"
 SOURCE_ROW = "kr272"
@@ -34,20 +36,6 @@ class BenchError(Exception):
 
 
 # NETLISTS
-def subckt_ports(text, cell, where):
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            ports = fields[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise BenchError(f"no .subckt {cell} in {where}")
-
-
 def instance(name, cell, ports, nodes):
     missing = [port for port in ports if port not in nodes]
     if missing:
@@ -64,29 +52,6 @@ def area_um2(lef_text, macro, where):
     if not size:
         raise BenchError(f"no SIZE in MACRO {macro} of {where}")
     return float(size.group(1)) * float(size.group(2))
-
-
-# MEASURES
-MEASURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.I)
-
-
-def parse_measures(log, expected):
-    values = {}
-    for line in log.splitlines():
-        match = MEASURE.match(line)
-        if match and match.group(1).lower() in expected:
-            name = match.group(1).lower()
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"measure {name} is not a number: {line.strip()}") from None
-            if not math.isfinite(value):
-                raise BenchError(f"measure {name} is not finite: {line.strip()}")
-            values[name] = value
-    missing = sorted(set(expected) - set(values))
-    if missing:
-        raise BenchError(f"ngspice gave no value for {' '.join(missing)}")
-    return values
 
 
 def worst_ratio(target, source, what):
@@ -195,17 +160,7 @@ def deck(cases, corner, vdd, includes, driver_ports):
 
 # RUN
 def simulate(deck_text, folder, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    # The kit's models parse only in HSPICE compatibility mode, set before the deck is read
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "compare.spice").write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "compare.spice"], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / "compare.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed (exit {result.returncode}), see {folder / 'compare.log'}")
-    return parse_measures(log, names)
+    return read_measures(run_ngspice(folder, "compare", deck_text), names)
 
 
 def read_netlist(path, source=None):
@@ -321,6 +276,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, OSError, tomllib.TOMLDecodeError) as error:
+    except (BenchError, SpiceError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"compare: {error}", file=sys.stderr)
         sys.exit(1)

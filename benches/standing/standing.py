@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -13,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent / "char"))
 
 from liberty import LibertyError, cell_pin, library_units, read_liberty, timing_table  # noqa: E402
+from spice import SpiceError, read_measures, run_ngspice, subckt_ports  # noqa: E402
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 ARCS = ("three_state_enable", "three_state_disable")
@@ -63,20 +63,6 @@ def read_points(path):
         if point["related"] not in moves or any(pin not in levels or levels[pin] == level for pin, level in moves.items()):
             raise BenchError(f"{where}: moves must hold the related pin and change only pins of levels")
     return points
-
-
-def subckt_ports(text, cell):
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            ports = fields[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise BenchError(f"no .subckt {cell} in the netlist")
 
 
 def output_of(point, ports):
@@ -192,43 +178,8 @@ def deck(points, ports, outputs, vdd, corner, includes, thresholds):
 
 
 # RUN
-MEASURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)", re.I)
-
-
-def read_measures(log, names):
-    found = {}
-    for line in log.splitlines():
-        match = MEASURE.match(line)
-        if match and match.group(1).lower() in names and match.group(1).lower() not in found:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"ngspice gave no number for {match.group(1)}: {line.strip()}") from None
-            if not math.isfinite(value):
-                raise BenchError(f"ngspice gave {value} for {match.group(1)}")
-            found[match.group(1).lower()] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"ngspice gave no value for {' '.join(missing)}")
-    return found
-
-
 def simulate(text, folder, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "standing.spice").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "standing.spice"], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"ngspice did not run: {error}") from None
-    log = result.stdout + result.stderr
-    (folder / "standing.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*error\b|timestep too small|simulation\(s\) aborted|no such vector", line, re.I)]
-    if result.returncode != 0 or bad:
-        reason = bad[0].strip() if bad else f"exit {result.returncode}"
-        raise BenchError(f"ngspice failed ({reason}); see {folder / 'standing.log'}")
-    return read_measures(log, names)
+    return read_measures(run_ngspice(folder, "standing", text), names)
 
 
 # FIGURES
@@ -284,7 +235,7 @@ def main(argv=None):
     ports, outputs, tables = {}, {}, {}
     for point in points:
         if point["cell"] not in ports:
-            ports[point["cell"]] = subckt_ports(netlist, point["cell"])
+            ports[point["cell"]] = subckt_ports(netlist, point["cell"], environment["SIGNOFF_NETLIST"])
         outputs[point["name"]] = output_of(point, ports[point["cell"]])
         tables[point["name"]] = table_value(library, point, outputs[point["name"]])
 
@@ -314,6 +265,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, LibertyError, OSError, ValueError) as error:
+    except (BenchError, LibertyError, SpiceError, OSError, ValueError) as error:
         print(f"standing: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,8 +4,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent / "char"))
 
 from liberty import (LibertyError, cell_pin, library_units, numbers, parse_liberty, power_table,  # noqa: E402
                      read_liberty, timing_table)
+import spice  # noqa: E402
+from spice import SpiceError, read_measures, run_ngspice  # noqa: E402
 
 VDD = 1.8
 SLEW_INDEX, LOAD_INDEX = 1, 2
@@ -24,7 +24,6 @@ CAPACITANCE_TOLERANCE = 0.20
 DISABLE_SHARE = 0.1
 AC_FREQUENCY = 10e6
 SETTLED = 0.01
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # The Liberty reader's errors and this script's own stop it alike.
 CheckError = LibertyError
@@ -44,69 +43,16 @@ def apart(first, second, tolerance):
 
 
 # NGSPICE
-MEASURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.I)
-
-
-def read_measures(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = MEASURE.match(line)
-        if not match or match.group(1).lower() not in names or match.group(1).lower() in found:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise CheckError(f"ngspice gave no number for {match.group(1)}: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise CheckError(f"ngspice gave {value} for {match.group(1)}")
-        found[match.group(1).lower()] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CheckError(f"ngspice gave no value for {' '.join(missing)}")
-    return found
-
-
-def ngspice_failure(text, code):
-    """The first sign of a failed run in an ngspice log, or None."""
-    if code != 0:
-        return f"exit {code}"
-    for line in text.splitlines():
-        if re.search(r"^\s*error\b|\bfailed\b|timestep too small|simulation\(s\) aborted|no such vector", line, re.I):
-            return line.strip()
-    return None
-
-
 def run_deck(folder, text, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise CheckError(f"ngspice did not run in {folder}: {error}") from None
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    failure = ngspice_failure(log, result.returncode)
-    if failure:
-        raise CheckError(f"ngspice failed ({failure}); see {folder / 'deck.log'}")
-    return read_measures(log, names)
+    return read_measures(run_ngspice(folder, "deck", text), names)
 
 
 def subckt_ports(path, cell):
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise CheckError(f"no extracted netlist: {error}") from None
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            ports = fields[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return ports
-    raise CheckError(f"no .subckt {cell} in {path}")
+    return spice.subckt_ports(text, cell, path)
 
 
 def instance(path, cell, nodes):
@@ -359,6 +305,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except CheckError as error:
+    except (CheckError, SpiceError) as error:
         print(f"second_simulation: {error}", file=sys.stderr)
         sys.exit(1)

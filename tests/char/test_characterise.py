@@ -502,24 +502,6 @@ class Waves(unittest.TestCase):
                 self.read(f"time v(out)\n0 1.8\n1e-9 {value}\n")
 
 
-class Values(unittest.TestCase):
-    def test_read(self):
-        self.assertEqual(characterise.read_values("leak0 = 1.5e-12\nLEAK1 = 2e-12\n", ["leak0", "leak1"]),
-                         {"leak0": 1.5e-12, "leak1": 2e-12})
-
-    def test_missing(self):
-        with self.assertRaisesRegex(CharError, "no value for leak1"):
-            characterise.read_values("leak0 = 1.5e-12\n", ["leak0", "leak1"])
-
-    def test_not_numeric(self):
-        with self.assertRaisesRegex(CharError, "unparsed value"):
-            characterise.read_values("leak0 = 1.5e-12\nleak1 = failed\n", ["leak0", "leak1"])
-
-    def test_not_finite(self):
-        with self.assertRaisesRegex(CharError, "no value for leak0"):
-            characterise.read_values("leak0 = nan\n", ["leak0"])
-
-
 # NGSPICE
 class FakeNgspice(unittest.TestCase):
     """A script called ngspice first on PATH, and a kit folder that holds only an empty model file."""
@@ -754,8 +736,8 @@ class Configuration(unittest.TestCase):
 
 # LIBERTY FILE
 class Main(FakeNgspice):
-    def run_main(self, entries):
-        (self.root / "kr408__inv_1.spice").write_text(INVERTER_NETLIST)
+    def run_main(self, entries, netlist="kr408__inv_1"):
+        (self.root / f"{netlist}.spice").write_text(INVERTER_NETLIST)
         for cell in ("kr408__inv_1", "kr408__fill_1"):
             (self.root / f"{cell}.lef").write_text(LEF)
         (self.root / "limits.toml").write_text(LIMITS)
@@ -790,8 +772,20 @@ class Main(FakeNgspice):
 
     def test_unparsed_value_writes_nothing(self):
         self.fake("echo leak0 = 1e-12\necho leak1 = garbled")
-        with self.assertRaisesRegex(CharError, "kr408__inv_1 at tt_025C_1v80: unparsed value"):
+        with self.assertRaisesRegex(CharError, "kr408__inv_1 at tt_025C_1v80: ngspice gave no number for leak1"):
             self.run_main(FILL_ENTRY + INVERTER_ENTRY)
+        self.assertEqual(self.written(), [])
+
+    def test_missing_value_writes_nothing(self):
+        self.fake("echo leak0 = 1e-12")
+        with self.assertRaisesRegex(CharError, "kr408__inv_1 at tt_025C_1v80: ngspice gave no value for leak1"):
+            self.run_main(FILL_ENTRY + INVERTER_ENTRY)
+        self.assertEqual(self.written(), [])
+
+    def test_cell_not_in_its_netlist_writes_nothing(self):
+        self.fake("echo leak0 = 1e-12\necho leak1 = 2e-12")
+        with self.assertRaisesRegex(CharError, "no .subckt kr408__buf_1 in .*kr408__buf_1.spice"):
+            self.run_main(FILL_ENTRY + INVERTER_ENTRY.replace("kr408__inv_1", "kr408__buf_1"), netlist="kr408__buf_1")
         self.assertEqual(self.written(), [])
 
     def test_unparsed_waves_write_nothing(self):

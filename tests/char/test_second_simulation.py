@@ -241,33 +241,6 @@ class Comparison(unittest.TestCase):
         self.assertFalse(any(passed(second.checks(second.parse_liberty(LIBERTY), doubled)).values()))
 
 
-class Measures(unittest.TestCase):
-    def test_read(self):
-        log = "held                =  3.683417e-04\ncell_rise = 6.44e-11 targ= 4.1e-09 trig= 4.04e-09\n"
-        self.assertEqual(second.read_measures(log, ["held", "cell_rise"]),
-                         {"held": 3.683417e-04, "cell_rise": 6.44e-11})
-
-    def test_failed(self):
-        with self.assertRaisesRegex(CheckError, "no number for off"):
-            second.read_measures("off = failed\n", ["off"])
-
-    def test_missing(self):
-        with self.assertRaisesRegex(CheckError, "no value for remaining"):
-            second.read_measures("held = 1e-4\n", ["held", "remaining"])
-
-    def test_not_finite(self):
-        with self.assertRaisesRegex(CheckError, "gave nan"):
-            second.read_measures("held = nan\n", ["held"])
-
-    def test_failures_in_a_log(self):
-        self.assertEqual(second.ngspice_failure("held = 1e-4\n", 1), "exit 1")
-        self.assertEqual(second.ngspice_failure("Error: measure  remaining  find(AT) : out of interval\n", 0),
-                         "Error: measure  remaining  find(AT) : out of interval")
-        self.assertIn("failed!", second.ngspice_failure(" meas tran off when v(m)=1 fall=1 failed!\n", 0))
-        self.assertIn("too small", second.ngspice_failure("doAnalyses: TRAN:  Timestep too small\n", 0))
-        self.assertIsNone(second.ngspice_failure("Warning: can't parse 'vi': ignored\nheld = 1e-4\n", 0))
-
-
 class Command(unittest.TestCase):
     """The script with a Liberty file, netlists and models from a temporary folder, and a fake ngspice."""
 
@@ -316,6 +289,12 @@ class Command(unittest.TestCase):
         result = self.run_script("exit 0")
         self.assertEqual(result.returncode, 1)
         self.assertIn("no extracted netlist", result.stderr)
+
+    def test_cell_not_in_the_netlist(self):
+        (self.root / "extracted/kr408__ce2_1.spice").write_text(".subckt kr408__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+        result = self.run_script("exit 0")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("no .subckt kr408__ce2_1 in", result.stderr)
 
     def test_other_ports(self):
         (self.root / "extracted/kr408__ce2_1.spice").write_text(".subckt kr408__ce2_1 A VGND VNB VPB VPWR Y\n.ends\n")

@@ -64,35 +64,7 @@ class Ratio(unittest.TestCase):
             compare.worst_ratio({"rise": -3.0, "fall": 30.0}, {"rise": 40.0, "fall": 50.0}, "inv_1")
 
 
-class Measures(unittest.TestCase):
-    def test_values_read(self):
-        log = "inv_1_kr408_5ff_rise  =  4.364e-11 targ=  2.04e-09 trig=  2.0e-09\nother = 3\n"
-        values = compare.parse_measures(log, ["inv_1_kr408_5ff_rise"])
-        self.assertEqual(values, {"inv_1_kr408_5ff_rise": 4.364e-11})
-
-    def test_missing_measure(self):
-        with self.assertRaisesRegex(compare.BenchError, "no value for inv_1_kr408_5ff_fall"):
-            compare.parse_measures("inv_1_kr408_5ff_rise = 4e-11\n",
-                                   ["inv_1_kr408_5ff_rise", "inv_1_kr408_5ff_fall"])
-
-    def test_failed_measure(self):
-        with self.assertRaisesRegex(compare.BenchError, "not a number"):
-            compare.parse_measures("inv_1_kr408_5ff_rise = failed\n", ["inv_1_kr408_5ff_rise"])
-
-    def test_not_finite(self):
-        with self.assertRaisesRegex(compare.BenchError, "not finite"):
-            compare.parse_measures("inv_1_kr408_5ff_rise = nan\n", ["inv_1_kr408_5ff_rise"])
-
-
 class Netlists(unittest.TestCase):
-    def test_continued_ports(self):
-        ports = compare.subckt_ports(INVERTER, "kr408__inv_1", "test")
-        self.assertEqual(ports, ["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
-
-    def test_missing_cell(self):
-        with self.assertRaisesRegex(compare.BenchError, "no .subckt kr408__inv_4"):
-            compare.subckt_ports(INVERTER, "kr408__inv_4", "test")
-
     def test_unconnected_port(self):
         with self.assertRaisesRegex(compare.BenchError, "no connection for port B"):
             compare.instance("dut", "kr408__ce2_1", ["A", "B", "Y"], {"A": "a", "Y": "y"})

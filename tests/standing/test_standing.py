@@ -15,6 +15,7 @@ sys.path.insert(0, str(SCRIPT.parent))
 import standing  # noqa: E402
 from standing import BenchError  # noqa: E402
 from liberty import LibertyError, parse_liberty  # noqa: E402
+from spice import SpiceError  # noqa: E402
 
 VDD = 1.8
 
@@ -182,12 +183,12 @@ class Points(Folder):
     def test_output_left_over(self):
         point = {"name": "p", "cell": "kr408__ce2_1", "levels": {"A": 1}}
         with self.assertRaisesRegex(BenchError, "leaves B Y as its output"):
-            standing.output_of(point, standing.subckt_ports(NETLIST, "kr408__ce2_1"))
+            standing.output_of(point, standing.subckt_ports(NETLIST, "kr408__ce2_1", "the test netlist"))
 
     def test_level_of_no_port(self):
         point = {"name": "p", "cell": "kr408__ce2_1", "levels": {"A": 1, "B": 0, "C": 0}}
         with self.assertRaisesRegex(BenchError, "C is no port"):
-            standing.output_of(point, standing.subckt_ports(NETLIST, "kr408__ce2_1"))
+            standing.output_of(point, standing.subckt_ports(NETLIST, "kr408__ce2_1", "the test netlist"))
 
 
 # LIBERTY
@@ -235,7 +236,7 @@ class Deck(Folder):
         super().setUp()
         self.points = standing.read_points(self.write("points.toml", ENABLE + DISABLE))
         thresholds = standing.library_units(parse_liberty(LIBERTY))
-        ports = {"kr408__ce2_1": standing.subckt_ports(NETLIST, "kr408__ce2_1")}
+        ports = {"kr408__ce2_1": standing.subckt_ports(NETLIST, "kr408__ce2_1", "the test netlist")}
         self.text, self.stop = standing.deck(self.points, ports, {point["name"]: "Y" for point in self.points}, VDD,
                                              "tt_025C_1v80", ["header.spice", "cells.spice"], thresholds)
 
@@ -324,27 +325,27 @@ class Main(Folder):
 
     def test_exit_status(self):
         self.fake(GOOD, code=1)
-        with self.assertRaisesRegex(BenchError, r"ngspice failed \(exit 1\)"):
+        with self.assertRaisesRegex(SpiceError, r"ngspice failed \(exit 1\)"):
             self.run_main()
 
     def test_error_line(self):
         self.fake(GOOD, extra='echo "Error: unknown subckt: xp0"\n')
-        with self.assertRaisesRegex(BenchError, "ngspice failed \\(Error: unknown subckt"):
+        with self.assertRaisesRegex(SpiceError, "ngspice failed \\(Error: unknown subckt"):
             self.run_main()
 
     def test_missing_measure(self):
         self.fake({name: value for name, value in GOOD.items() if name != "p1_held"})
-        with self.assertRaisesRegex(BenchError, "no value for p1_held"):
+        with self.assertRaisesRegex(SpiceError, "no value for p1_held"):
             self.run_main()
 
     def test_garbled_measure(self):
-        self.fake({**GOOD, "p0_out": "failed"})
-        with self.assertRaisesRegex(BenchError, "no number for p0_out"):
+        self.fake({**GOOD, "p0_out": "2.5e-10x"})
+        with self.assertRaisesRegex(SpiceError, "no number for p0_out"):
             self.run_main()
 
     def test_not_finite(self):
         self.fake({**GOOD, "p0_out": "nan"})
-        with self.assertRaisesRegex(BenchError, "gave nan"):
+        with self.assertRaisesRegex(SpiceError, "gave nan"):
             self.run_main()
 
     def test_output_not_held(self):
@@ -385,7 +386,7 @@ class Main(Folder):
     def test_cell_not_in_the_netlist(self):
         self.fake(GOOD)
         self.write("cells.spice", NETLIST.replace("ce2_1", "inv_1"))
-        with self.assertRaisesRegex(BenchError, "no .subckt kr408__ce2_1"):
+        with self.assertRaisesRegex(SpiceError, "no .subckt kr408__ce2_1"):
             self.run_main()
 
 

@@ -244,7 +244,8 @@ waiting stage of a Muller pipeline read x. `make views` copies the Liberty and V
 the committed ones, and signoff's rebuilt check holds them equal. tests/char/second_simulation.py,
 a step of `make test`, compares the inv_1 delays and energies, the ce2_1 enable energy, one
 disable delay and the three-state capacitance at one table point with separately written ngspice
-decks.
+decks. Of the characteriser's code it shares char/spice.py, which reads subcircuit ports and
+ngspice logs and says when a run failed.
 
 The standing bench (benches/standing/, a [[bench]] of signoff/kr408.toml) re-simulates enable and
 disable points of the committed Liberty at both corners from the standing state alone, with the
@@ -306,9 +307,9 @@ then releases them, as a stand-in for a reset that the block does not have.
 | cells/kr272/ | source layouts and schematics |
 | cells/kr408/ | schematics of the tap and fill cells |
 | views/kr408/ | committed LEF, Liberty, Verilog and target schematics, generated and held equal to the rebuilt ones |
-| char/ | the characteriser, its cell list and the Verilog generator |
+| char/ | the characteriser, its cell list, the Verilog generator, and the Liberty reader and SPICE helpers (subcircuit ports, ngspice runs and their logs) that the benches and the second simulation use too |
 | signoff/ | signoff configurations, the locked limits and the pending list |
 | tests/ | unit tests, test cases, fixtures, the XOR check, the mutant score's tests and the planted faults |
-| benches/ | the compare bench |
+| benches/ | the compare and standing benches |
 | block/ | the routed block's netlist, constraints, OpenROAD and OpenSTA scripts, GDS merge and pipeline testbench |
 | doc/ | design review, messages, results |
